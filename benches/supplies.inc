@@ -1,0 +1,19 @@
+* Common bench set-up of pommel-drive (architecture section 4), included by every deck that runs the
+* whole driver: supplies through 0.5 Ohm with bench decoupling at the pins, pvdd and pvss through their
+* own ammeters, the 10 uA bench reference into iref, the coil's mid-rail, and the register's pins.
+* Corner values come from {vdd} {vbuf} {vddl}; the defaults below are tt, for runs by hand.
+.param vdd=1.8 vbuf=3.3 vddl=1.2
+Vsdd   sdd   0 {vdd}
+Rsdd   sdd   vdd 0.5
+Cdd    vdd   0 1u
+Vapd   vdd   pvdd 0
+Vsbuf  sbuf  0 {vbuf}
+Rsbuf  sbuf  vbuf 0.5
+Cbuf   vbuf  0 1u
+Vsddl  sddl  0 {vddl}
+Rsddl  sddl  vddl 0.5
+Cddl   vddl  0 100n
+Vaps   pvss  0 0
+Iref   vbuf  iref 10u
+Rrefp  iref  0 100meg
+Vmid   vmid  0 {vdd/2}

@@ -1,0 +1,30 @@
+* xloop: the cross-current loop at zero load current (Lish, Appendix), opened between xsense's
+* output into node K (xks) and buf_hi's node-K input (xkb), by current injection (Middlebrook): an
+* ammeter joins xks to xkb and a test current enters xkb. xsense's output is a current source, so the
+* injection alone gives the loop gain, T = -i(return)/(i(test) + i(return)).
+* Prints pm_deg, the loop gain t_dc at 1 kHz and the unity-gain frequency ugf_mhz.
+.include ../spice/pommel.spice
+.include supplies.inc
+Vin    sin   0 {vdd/2}
+Rin    sin   inp 1k
+Vitst  itest 0 0.9
+Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xks xkb 0 0 pommel_open
+Lcoil  out   coil 10u
+Rcoil  coil  vmid 10
+Vret   xks   xkb 0
+Iinj   0     xkb dc 0 ac 1
+.nodeset v(oi)={vdd/2} v(xdut.r)={vdd/2} v(xdut.rep)={vdd/2 + 0.6} v(xdut.gh)={vdd/2 + 0.6} v(xdut.xoc.gl)=0.65 v(xdut.xoc.repl)=0.65
+.control
+save i(vret)
+ac dec 20 1k 200meg
+let tl = -i(vret)/(1 + i(vret))
+let tdb = db(tl)
+let tph = cph(tl)*180/pi
+let tmag = mag(tl)
+meas ac t_dc find tmag at=1k
+meas ac ugf when tdb=0
+meas ac phu find tph at=ugf
+let pm_deg = 180 - abs(phu)
+let ugf_mhz = ugf/1e6
+print pm_deg ugf_mhz
+.endc

@@ -1,0 +1,99 @@
+# Design failures
+
+Each failure met while building pommel-drive: what failed, its cause, and the fix. Figures come
+from the schematic (transistor-level netlists of spice/, the kit's models), in the run named.
+
+## Isolated power device and signoff's LVS
+- What: the plan puts mhi (and its replica) in an isolated p-well with body on source. A small
+  isolated device (one sg13_hv_nmos, 10/0.45 um, two fingers, in the kit's isolbox PCell with a
+  ptap inside) was drawn with klayout.db in a scratch folder and matched with `signoff extract` on a
+  scratch configuration. With the isolbox written in the schematic, signoff stops: "Magic can't
+  extract the isolbox ... name the project's own netlist as its 'extracted'".
+- Cause: signoff extracts with Magic, which has no isolbox device.
+- Fix: without the isolbox in the schematic, the same layout matches (the device extracts with its
+  body on the source net; the well junctions come out as wiring capacitance only). The isolated
+  mhi (2 mm) is kept; the isolbox stays out of the schematics. Its junctions (p-well to deep
+  n-well, n-well to substrate) are therefore not simulated: out's clamp above vdd rests on mhi's
+  body-drain junction, which the device model does carry.
+
+## The isolbox's diode model stops the operating point
+- What: with isolbox elements in out_core and xsense, ngspice's operating point failed at tt
+  ("trouble with ...xihi.xdpwdnw"), also in the transient fallback.
+- Cause: the kit's dpwdnw diode model inside isolbox.
+- Fix: the isolbox elements left the schematics (see above).
+
+## buf_lo: systematic offset from its mirrors
+- What: buf_lo standalone, r = out = 0.9 V, tt: gl sat 0.22 V above the replica's gate, about
+  26 mV at the input; mlo then carried 3 to 6 times its quiescent current.
+- Cause: the NMOS copy that feeds the output's PMOS mirror sits at 2.2 V Vds against its diode's
+  0.9 V: +3.6 % of 50 uA, times the 100 kOhm summer.
+- Fix: a cascode on that copy (bias from two stacked diodes), and L = 4 um on the mirrors:
+  +29 mV at gl (3 mV at the input).
+
+## buf_hi: replica starved while mlo sinks
+- What: in drive at tt, mhi's gate ran to 0.15 V over the sink half and came back with a jump at
+  the crossing; the more conducting device fell to 2 uA (a dead band), and out rang after it.
+- Cause: with I1 = 9 uA, the summer's current (V(rep) - V(gh))/20 kOhm exceeded I1 once the
+  buffer pulled the gate 0.18 V under the replica; the replica then turned off and took rep down
+  with the gate (positive feedback to the rail).
+- Fix: I1 = 20 uA, replica mhi/22.2 (90 um). A first try with a 40 kOhm summer stopped the
+  operating point and was dropped.
+
+## Cross-current loop oscillated
+- What: drive at tt rang at about 8 MHz over the whole source half; xloop gave T = 8.7 and
+  17 deg of phase margin at 13 MHz.
+- Cause: the loop's poles (node K, the sense cascode, the mirrors) all sat in the megahertz range,
+  with T twice the plan's value.
+- Fix: node K gets half of both currents (T = 4.2) through a 500 kOhm / 3 pF low-pass on the sense
+  copy's gate (dominant pole ~100 kHz): 94 deg at 0.29 MHz (xloop, tt), and the ringing is gone.
+
+## The sense-current clamp
+- What: a first limiter in the source of the 1:1 sense copy lost about 10 % of the copy at 83 % of
+  its limit, the quiescent point; a second one, a cascode on the sink, did not limit at all (its
+  gate drive grew with the sense current) and pulled mhi's gate to the rail during the sink half.
+- Cause: a series limiter works only where the device it limits keeps its gate drive fixed.
+- Fix: the limiter feeds the source node shared by the sense diode and its copies, so below the
+  clamp the copies are exact and above it the sense current itself stops (msns goes into triode).
+
+## The sense cascode ran out of gate drive
+- What: isns sat at 0.73 V with out at 0.91 V (tt), so msns did not copy mlo.
+- Cause: body effect on the cascode (source at 0.9 V) needed more gate than the small OTA gives.
+- Fix: the cascode in an isolated p-well, 100 um wide.
+
+## Operating point of the whole driver
+- What: ngspice's Newton operating point fails on the whole driver at every corner; nodesets do not
+  help. Decks whose loops were opened with a 1 MH choke and 1 F then failed or came out unsettled.
+- Cause: the supply-good logic of the bias block driving every block's hiz switches (with hold
+  held by an ideal source, Newton converges); the transient fallback then converges, but not
+  through a 1 MH choke or a 1 F capacitor.
+- Fix: `rshunt = 1e12` in the sign-off options, nodesets in the decks, and loop gains by
+  Middlebrook injection (a 0 V source or a test current at the opening), with no choke or
+  capacitor; the transient fallback is noted by signoff on each such run.
+
+## d_cosim and the register
+- What: a reset held low from t = 0 left the register unknown (a frame after it was dropped without
+  a sign); `alter` between two AC runs stopped the co-simulation ("mismatched ... input counts").
+- Cause: Icarus sees no edge on a level present at t = 0; alter re-creates the circuit.
+- Fix: rst_n starts high and falls at 50 ns; the AC benches drive pommel_open, whose register
+  outputs the deck holds low (the reset state), with no co-simulation.
+
+## Entering hiz cut the coil current at once
+- What: hiz cut +-40 mA in about 100 ns; out flew to 4.5 V above vss after the -40 mA cut (tt).
+- Cause: with the buffers' bias off, each gate discharged through its summer resistor and replica.
+- Fix: a transmission gate opens the summer in hiz, and each gate discharges through a resistor
+  (330 kOhm on mhi, 1.4 MOhm on mlo): the -40 mA cut now decays over about 2 us and out peaks at
+  1.32 V (hiz, tt). The +40 mA cut is still fast (out at -0.21 V).
+
+## Blocks: failures met by their designers
+- core_amp: phase margin 70 deg at the first cut (second stage raised to 100 uA, nulling resistor
+  10.5 kOhm); offset 3 sigma 4.6 mV (sinks 832 um^2, pair 300 um^2, loads at Vov 0.42 V: 2.53 mV
+  from 30 seeds at tt); GBW 1.37 MHz at tt against the 2 MHz target, left so, since slew and
+  bandwidth move together with the pair's gm/Id (ff_cold slew 2.55 V/us, 20-80 %).
+- bias: the iref check tripped anywhere from 2.6 to 5.8 uA with an rhigh resistor (rppd: 3.8 to
+  6.3 uA); a switched PMOS hysteresis stopped ngspice ("timestep too small") at ff_cold, replaced
+  by a switched NMOS pull-down.
+- lvlshift: a 2:1 pull-up imbalance meant to set the power-up state leaned the latch the wrong way
+  (a symmetric latch and two 25 fF capacitors set it); a gate-driven pull-down pushed a node to
+  3.63 V at ff_cold (source-driven pull-downs).
+- pommel_reg: a csn-driven clear of the clock counter left it unknown in Icarus when csn was high
+  at t = 0, and Yosys refuses two asynchronous loads on one flop (two toggling flags, one per clock).
