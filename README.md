@@ -34,7 +34,55 @@ and the datasheet are not built (see `signoff/pending`).
 
 ## Results
 
-RESULTS_TABLE
+Copied from `spec/table.md` of `signoff run signoff/pommel.toml` on this revision (2026-12-22,
+written by signoff; rows and limits are the specification's and the project's). Every figure is from
+the schematic: nothing is drawn or extracted yet, so rows marked "(extracted core)" stand on the
+schematic until out_core is drawn. The run's verdict was SIGNOFF OPEN: every row it missed stands in
+`signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output drop below vdd, sourcing 40 mA DC (extracted core) | at most 300 | 229.46 | mV | ss_skew | 80.059 | 229.46 | met on the schematic |
+| Output rise above vss, sinking 40 mA DC (extracted core) | at most 300 | 294.51 | mV | ss_hot | 156.55 | 294.51 | met on the schematic |
+| Quiescent totem-pole current, cross-current loop closed | at least 0.2, at most 1 | 0.42507 | mA | ss_cold | 0.42507 | 0.44682 | met on the schematic |
+| Quiescent totem-pole current under mismatch, mean +- 3 sigma at each corner | at least 0.2, at most 1 | 0.30566 | mA | ff_cold, 3sigma of 16 samples | 0.30566 | 0.60933 | met on the schematic |
+| Input offset, untrimmed, mean +- 3 sigma (schematic mismatch) | at least -6, at most 6 | 2.6016 | mV | tt, 3sigma of 30 samples | -2.452 | 2.6016 | met on the schematic |
+| Phase margin, unity-gain follower driving the coil, at -40, 0 and +40 mA | at least 55 | 81.696 | deg | ff_cold iout_ma=40 | 81.696 | 91.92 | met on the schematic |
+| Peak of the smaller power-device current, +-40 mA square wave at 20 kHz, 50 ns edges (extracted core) | at most 4 | 14.697 | mA | ss_cold | 5.127 | 14.697 | missed on the schematic |
+| Test-pin current against totem-pole current / 100 | at least -10, at most 10 | 0.54582 | % | ff_cold | -0.18978 | 0.54582 | met on the schematic |
+| Total quiescent current of vdd and vbuf | at most 2.4 | 1.0165 | mA | tt | 1.0165 | 1.0165 | met on the schematic |
+| THD at 100 kHz, 40 mA peak, from the model | at most 0.3 |  | % |  |  |  | not measured (stretch) |
+| Quiescent totem-pole current under mismatch, tight window | at least 0.3, at most 0.6 | 0.60933 | mA | ff_cold, 3sigma of 16 samples | 0.30566 | 0.60933 | missed on the schematic (stretch) |
+| Smaller coil-current peak, 100 kHz sine asking +-42.4 mA, whole circuit on transistors | at least 40 | 42.108 | mA | tt | 42.108 | 42.108 | met on the schematic |
+| Smaller coil-current peak, 100 kHz sine asking +-42.4 mA, every corner | at least 40 | 41.825 | mA | ss_skew | 41.825 | 42.215 | met on the schematic |
+| Least current of the more conducting power device over the 100 kHz cycle | at least 0.1 | 0.14105 | mA | ff_cold | 0.14105 | 0.34532 | met on the schematic |
+| Phase margin of the cross-current loop, at zero load current | at least 45 | 83.825 | deg | ss_cold | 83.825 | 98.382 | met on the schematic |
+| Settling after the last supply reaches 90%, for three supply orders | at most 100 | 6.0682 | us | ss_hot seq=2 | 0 | 6.0682 | met on the schematic |
+| Model THD against transistor THD at 100 kHz, 40 mA peak | at most 30 |  | % |  |  |  | not measured |
+| Failures of the register's self-checking bench | at most 0 |  |  |  |  |  | not measured |
+| Unknown register outputs after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing violations of the register's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed register, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed register, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Coil current left by the iq bench's servo, under 1% of Iq (design review R1) | at least -4.5, at most 4.5 | 0.001982 | uA | ss_skew | 0.0016216 | 0.001982 | met on the schematic |
+| Phase margin of buf_hi's local loop through mhi (design review R15) | at least 45 | 106.52 | deg | ff_cold iout_ma=40 | 106.52 | 180 | met on the schematic |
+| Phase margin of buf_lo's local loop through mlo (design review R15) | at least 45 | 85.186 | deg | ff_cold iout_ma=-40 | 85.186 | 180 | met on the schematic |
+| Peak of the smaller power-device current over power-up, both input steps and power-down (design review R6) | at most 4 | 10.763 | mA | ss_cold seq=3 | 1.0127 | 10.763 | missed on the schematic |
+| Peak of the smaller power-device current with vdd, vbuf or vddl absent (design review R6) | at most 4 | 10.763 | mA | ss_cold miss=3 | 5.7694e-06 | 10.763 | missed on the schematic |
+| out's leakage in hiz, out forced from 0 V to vdd (design review R5) | at most 1 | 0.44741 | uA | ss_skew | 0.34489 | 0.44741 | met on the schematic |
+| out above vdd when hiz cuts -40 mA (design review R3) | at most 0.5 | -0.32653 | V | ff_cold | -0.67184 | -0.32653 | met on the schematic |
+| out below vss when hiz cuts +40 mA (design review R3) | at most 0.5 | 0.38553 | V | ss_cold | 0.11276 | 0.38553 | met on the schematic |
+| Peak of the smaller power-device current after leaving hiz (design review R5) | at most 4 | 11.445 | mA | ss_cold | 4.1101 | 11.445 | missed on the schematic |
+| Largest gate-source voltage of mhi at 40 mA DC, the kit's 3.0 V card limit (design review R4) | at most 3 | 1.5962 | V | tt | 1.2422 | 1.5962 | met on the schematic |
+| Largest gate-source voltage of mlo at 40 mA DC, the kit's 3.0 V card limit (design review R4) | at most 3 | 2.0533 | V | ss_skew | 1.6097 | 2.0533 | met on the schematic |
+| Largest gate-source voltage of mhi over power-up and power-down (design review R4) | at most 3 | 1.0078 | V | ss_cold seq=2 | 0.81701 | 1.0078 | met on the schematic |
+| Largest gate-source voltage of mlo over power-up and power-down (design review R4) | at most 3 | 1.2727 | V | ss_hot seq=1 | 1.0045 | 1.2727 | met on the schematic |
+| Largest gate-source voltage of mhi through the hiz cuts and exit (design review R4) | at most 3 | 1.1689 | V | ss_hot | 0.93402 | 1.1689 | met on the schematic |
+| Largest gate-source voltage of mlo through the hiz cuts and exit (design review R4) | at most 3 | 1.9117 | V | ss_hot | 1.2429 | 1.9117 | met on the schematic |
+
+The drive bench at the typical corner (schematic; `make sim`, which writes this plot):
+
+![drive bench, tt](docs/drive.png)
 
 ## Commands
 
@@ -68,4 +116,5 @@ RESULTS_TABLE
 - `docs/`: `review.md` (the design review's findings and their benches), `failures.md`.
 
 Notes: the operating point of the whole driver converges only through ngspice's transient fallback
-(signoff notes it on each run); every sign-off simulation runs with `rshunt = 1e12` as a solver aid.
+(signoff notes it on each run), run for 60 us (`optran`) so that the slow loops settle; every
+sign-off simulation runs with `rshunt = 1e12` as a solver aid.

@@ -69,6 +69,12 @@ from the schematic (transistor-level netlists of spice/, the kit's models), in t
 - Fix: `rshunt = 1e12` in the sign-off options, nodesets in the decks, and loop gains by
   Middlebrook injection (a 0 V source or a test current at the opening), with no choke or
   capacitor; the transient fallback is noted by signoff on each such run.
+- Then: the fallback's transient runs 10 us by default, and stopped before the cross-current loop's
+  100 kHz pole and the supply-good delay had settled: the iq deck's operating point read 1.17 mA
+  (the settled value is 0.44 mA), and at ss_cold the xloop bench found the loop saturated (T = 0.009).
+- Fix: `optran 1 1 1 100n 60u 0` in the sign-off's start-up lines: the operating point is 0.442 mA
+  at tt, and xloop at ss_cold gives T = 7.3 with 84 deg. A first setting with 50 ns steps stopped
+  xloop at ff_cold ("timestep too small") in the sign-off run; 100 ns steps run there.
 
 ## d_cosim and the register
 - What: a reset held low from t = 0 left the register unknown (a frame after it was dropped without
@@ -97,3 +103,33 @@ from the schematic (transistor-level netlists of spice/, the kit's models), in t
   3.63 V at ff_cold (source-driven pull-downs).
 - pommel_reg: a csn-driven clear of the clock counter left it unknown in Icarus when csn was high
   at t = 0, and Yosys refuses two asynchronous loads on one flop (two toggling flags, one per clock).
+
+## Shoot-through in the square-wave bench (open; attempts recorded)
+- What: the shoot row misses at every corner: the smaller device peaks at 5.1-14.7 mA (schematic,
+  first sign-off run of this revision), and drive shows both devices at 5.3 mA at the source-to-sink
+  zero crossing (tt).
+- Cause (analysis): over the source half mlo is off, so the sense current is zero and node K gets the
+  whole +Ix/2 (0.22 V on mhi's gate through the 20 kOhm summer). The loop's 100 kHz pole carries that
+  offset into the next crossing, where mhi still conducts while mlo takes over.
+- Attempt 1: balance current min(Ix/2, Isns) instead of Ix/2, from an NMOS copy of Isns in series
+  with an Ix/2 sink. Shoot fell to 0.44 mA at tt, but the copy's source sat on the sink's drain, so
+  the copy read low: Iq fell to 0.25 mA and the more conducting device to 0.073 mA (a dead band).
+  Not kept.
+- Attempt 2: the limiter moved above the copy (gate at Vgs(Ix/2) + 0.25 V). Its limit was soft and
+  above the sense clamp's half, so the balance current beat the sense current once Isns clamped:
+  Iq ran away to 7.2 mA (iq, tt). Not kept.
+- Next: a balance current that falls with Isns by an exact min (current steering), or a loop fast
+  enough (inside buf_lo's pole-split loop, as in the reference) that K follows the crossing.
+
+## Where the circuit changed the plan
+- Replicas: mhir is mhi/22.2 at I1 = 20 uA and mlor mlo/50 at 9 uA, not 1/100 at 4.5 uA: each
+  replica also carries its summer's current, and must not starve (see buf_hi above).
+- buf_hi's and buf_lo's gate drivers are the output of a symmetric OTA (an hv PMOS mirror sources,
+  an NMOS mirror sinks) with node K on the gate itself, not a PMOS common-source stage: the PMOS
+  mirror reaches vbuf - 0.2 V, which answers design review R13 as well.
+- bias takes hiz and gives hold = hiz or not good, which every block's hiz input takes; its ports
+  are iref hiz ib_core ib_hi ib_lo ib_x hold good vdd vbuf vss.
+- out_core has a port fb, buf_lo's sense of out (a Kelvin line, tied to out at the top), so that
+  stab_local can open the lower local loop; xsense has no vdd port (nothing in it uses vdd).
+- xsense injects half scale into K (Ix/2 against half the sense current) through a 100 kHz pole,
+  and its clamp sits in the sense path's source, not on the copy.

@@ -17,7 +17,7 @@ where the run judges it, in the sign-off run named in the README; figures are sc
 | R8 | Capacitance-only extraction loses the 40 mA path's metal | pommel.spice carries 0.5 Ohm a segment (1 Ohm a path) as the kit's Rparasitic; the layout script's strap figure is not built | estimate built; layout pending |
 | R9 | Shared vss mixes currents into the device currents | pvdd (mhi's drain only) and pvss (mlo, mlor, msns only); every bench reads I(pvdd), I(pvss) | built |
 | R10 | The sense current winds node K up over the sink half | the sense current is clamped at ~1.2-1.4 Ix in its source; K has finite transresistance (20 kOhm); drive prints the device current at each zero crossing; xloop prints T | built |
-| R11 | Sense device too small for the stretch window | msns = mlo/20, Ix = 22.5 uA, 1:5 test mirror; rows `iq_mismatch`, `iq_mismatch_tight`; xloop prints T (4.2 at tt) | built; see the run |
+| R11 | Sense device too small for the stretch window | msns = mlo/20, Ix = 22.5 uA, 1:5 test mirror; rows `iq_mismatch`, `iq_mismatch_tight`; xloop prints T (4.4 at tt) | built; see the run |
 | R12 | Offset budget of the input pair and sinks | core_amp: pair 300 um^2, sinks 832 um^2, loads 220 um^2; row `offset` (30 seeds) | built; see the run |
 | R13 | An NMOS follower cannot lift mhi's gate high enough | buf_hi's output source is an hv PMOS mirror reaching vbuf - 0.2 V; headroom prints `gh_max_v` | built |
 | R14 | Gate slew against core slew; supply budget | shoot prints `core_slew_vus` and `gate_slew_vus`; row `supply_current` | printed; the slew ratio is not met (pending) |
