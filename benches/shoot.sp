@@ -20,11 +20,11 @@ let ihi = i(vapd)*1000
 let ilo = i(vaps)*1000
 let ismall = (ihi + ilo - abs(ihi - ilo))/2
 meas tran ipk_small_ma max ismall from=50u to=100u
-meas tran icoil_max_ma max i(lcoil) from=50u to=100u
+meas tran icoil_max_a max i(lcoil) from=50u to=100u
 let sr = abs(deriv(v(xdut.xo.r)))/1e6
 let sg = abs(deriv(v(xdut.xo.gh)))/1e6
 meas tran core_slew_vus max sr from=50u to=100u
 meas tran gate_slew_vus max sg from=50u to=100u
-let icoil_pk_ma = icoil_max_ma*1000
+let icoil_pk_ma = icoil_max_a*1000
 print icoil_pk_ma
 .endc
