@@ -22,18 +22,18 @@ Xbias  iref hiz_h ib_core ib_hi ib_lo ib_x hold good vdd vbuf vss bias
 Xlshz  hiz_l hiz_h hiz_hb vddl vbuf vss lvlshift
 Xlsts  test_l test_h test_hb vddl vbuf vss lvlshift
 * estimated metal of the 40 mA paths (kit's Rparasitic, follows the corner)
-XRpd   pvdd pvd Rparasitic r=0.5
-XRout  oi   out Rparasitic r=0.5
-XRps   pvs  pvss Rparasitic r=0.5
+XRpd   pvdd pvd Rparasitic r=0.5                         ; pvdd pin to mhi's drains
+XRout  oi   out Rparasitic r=0.5                          ; the totem pole's midpoint to the out pin
+XRps   pvs  pvss Rparasitic r=0.5                        ; mlo's sources to the pvss pin
 * estimated wire loads (kit's cparasitic) on the nets between blocks
-XCw1   r    vss cparasitic c=100f
-XCw2   rep  vss cparasitic c=50f
-XCw3   gh   vss cparasitic c=150f
-XCw4   xkb  vss cparasitic c=50f
-XCw5   isns vss cparasitic c=100f
-XCw6   oi   vss cparasitic c=300f
-XCw7   hold vss cparasitic c=100f
-XCw8   inn  vss cparasitic c=50f
+XCw1   r    vss cparasitic c=100f                         ; r runs to both buffers and mhir: ~0.5 mm
+XCw2   rep  vss cparasitic c=50f                          ; buf_hi to mhir in the core
+XCw3   gh   vss cparasitic c=150f                         ; buf_hi to mhi's 200 gate fingers
+XCw4   xkb  vss cparasitic c=50f                          ; xsense to buf_hi
+XCw5   isns vss cparasitic c=100f                        ; msns's drain in the core to xsense
+XCw6   oi   vss cparasitic c=300f                         ; the output strap across the power array
+XCw7   hold vss cparasitic c=100f                        ; bias to four blocks
+XCw8   inn  vss cparasitic c=50f                          ; the feedback input to core_amp
 .ends pommel_open
 
 * The driver as a user instantiates it: every loop closed.
