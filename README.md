@@ -104,8 +104,7 @@ The drive bench at the typical corner (schematic; `make sim`, which writes this 
 ## Layout of the project
 
 - `spice/`: one block a file, with the reason for each size beside the device. Leaf cells:
-  `core_amp`, `buf_hi`, `out_core` (with `buf_lo.spice`), `xsense`, `bias`, `lvlshift`; both buffers'
-  transconductor is `buf_ota.spice`, in the schematic lists of buf_hi and out_core; the top
+  `core_amp`, `buf_hi`, `out_core` (with `buf_lo.spice`), `xsense`, `bias`, `lvlshift`; the top
   `pommel.spice` (with `pommel_open`, the same circuit with three loops brought out for the benches
   that open one) and the register's hook-up `reg_cosim.spice`.
 - `rtl/pommel_reg.sv`: the register (8-clock frames, applied on csn rising; reset to normal).

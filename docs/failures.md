@@ -133,3 +133,11 @@ from the schematic (transistor-level netlists of spice/, the kit's models), in t
   stab_local can open the lower local loop; xsense has no vdd port (nothing in it uses vdd).
 - xsense injects half scale into K (Ix/2 against half the sense current) through a 100 kHz pole,
   and its clamp sits in the sense path's source, not on the copy.
+
+## One transconductor cell for both buffers (undone)
+- What: buf_hi and buf_lo hold the same 24-line transconductor. Moved into one cell, buf_ota, the
+  circuit was unchanged (drive, iq and shoot at tt gave the same figures), but the whole sign-off run
+  lost stab_local at ss_cold, -40 mA: "Transient op failed, timestep too small".
+- Cause: the new element order changes ngspice's matrix, and the whole driver's operating point rests
+  on the transient fallback (above), which is that fragile.
+- Fix: undone; the two copies stay until the operating point converges by Newton.
