@@ -1,5 +1,9 @@
-* drive: the main function. Unity-gain follower, 100 kHz sine asking +-42.4 mA (0.5 V into the coil's
-* 11.8 Ohm at 100 kHz), 3 cycles to settle, 2 measured.
+* drive: the main function, 100 kHz sine into the coil
+*-------------------------------------------------------------------------------
+* drive.sp  follower driving the coil with +-42.4 mA at 100 kHz
+*-------------------------------------------------------------------------------
+* 0.5 V into the coil's 11.8 Ohm at 100 kHz; three cycles settle, two are
+* measured.
 .include ../spice/pommel.spice
 .include supplies.inc
 .include regidle.inc
@@ -14,7 +18,10 @@ Rcoil  coil  vmid 10
 .option method=gear reltol=1e-4
 .control
 save i(lcoil) i(vapd) i(vaps) v(out) v(xdut.xo.gh) v(xdut.xo.xoc.gl) v(xdut.xo.r)
++ @n.xdut.xo.xxs.xmpo.nsg13_hv_pmos[ids] @n.xdut.xo.xxs.xmnbo.nsg13_hv_nmos[ids]
 tran 10n 50u 0 20n
+
+*---- coil and device currents -------------------------------------------------
 let ihi = i(vapd)*1000
 let ilo = i(vaps)*1000
 let icoil = i(lcoil)*1000
@@ -24,10 +31,24 @@ meas tran ipos max icoil from=30u to=50u
 meas tran ineg min icoil from=30u to=50u
 let ipk_min_ma = (ipos - ineg - abs(ipos + ineg))/2
 meas tran ion_min_ma min ibig from=30u to=50u
+
+*---- crossings ----------------------------------------------------------------
+* The smaller device's peak within 1 us of each zero crossing of the coil
+* current, and node K's injection there (PSP gives both drain currents positive).
+let ik = (@n.xdut.xo.xxs.xmpo.nsg13_hv_pmos[ids] - @n.xdut.xo.xxs.xmnbo.nsg13_hv_nmos[ids])*1e6
 meas tran tz_up when icoil=0 rise=1 from=30u
 meas tran tz_dn when icoil=0 fall=1 from=30u
-meas tran ix_up_ma find ismall at=tz_up
-meas tran ix_dn_ma find ismall at=tz_dn
-print ipk_min_ma
+let near_up = ismall*(abs(time - tz_up) lt 1u)
+let near_dn = ismall*(abs(time - tz_dn) lt 1u)
+meas tran ix_up_ma max near_up from=30u to=50u
+meas tran ix_dn_ma max near_dn from=30u to=50u
+meas tran ix_max_ma max ismall from=30u to=50u
+meas tran ik_up_ua find ik at=tz_up
+meas tran ik_dn_ua find ik at=tz_dn
+meas tran tp_pos when icoil=ipos from=30u
+meas tran tp_neg when icoil=ineg from=30u
+meas tran ik_src_ua find ik at=tp_pos
+meas tran ik_snk_ua find ik at=tp_neg
+print ipk_min_ma ix_max_ma
 wrdata drive.txt icoil ihi ilo v(out) v(xdut.xo.gh) v(xdut.xo.xoc.gl) v(xdut.xo.r)
 .endc

@@ -1,13 +1,21 @@
-* shoot: shoot-through. Follower, +-0.4 V square at 20 kHz with 50 ns edges around mid-rail (about
-* +-40 mA in the coil), one period to settle and one measured. Prints ipk_small_ma, the peak of the
-* smaller power-device current, and the slew of the core's output r and of mhi's gate (design
-* review R14: the core must slew at most a third as fast as the gates).
+* shoot: shoot-through under a +-40 mA square wave
+*-------------------------------------------------------------------------------
+* shoot.sp  shoot-through, 20 kHz square into the coil
+*-------------------------------------------------------------------------------
+* The square starts from the quiescent point with a 12.5 us source half, so the
+* cross-current loop's average sits at the centre of its ripple as in continuous
+* excitation. pre = 1 or -1 starts instead from a 40 mA DC load (source or sink),
+* which leaves the loop's state at its authority limit for the first crossings.
+.param pre=0
+.param load={pre}
 .include ../spice/pommel.spice
 .include supplies.inc
 .include regidle.inc
 .include nodeset.inc
-.param vout0={vdd/2-0.4}
-Vin    sin   0 pulse({vdd/2-0.4} {vdd/2+0.4} 0 50n 50n 24.95u 50u)
+.param vout0={vdd/2 + 0.4*load}
+.param hi={vdd/2+0.4} lo={vdd/2-0.4} v0={vdd/2 + 0.4*load}
+Vin    sin   0 pwl(0 {v0} 0.5u {v0} 0.55u {hi} 13u {hi} 13.05u {lo} 38u {lo} 38.05u {hi}
++                  63u {hi} 63.05u {lo} 88u {lo} 88.05u {hi} 113u {hi})
 Rin    sin   inp 1k
 Xdut   inp out out itest iref csn sclk sdi rst_n vdd vbuf vddl 0 pvdd pvss pommel
 Vitst  itest 0 0.9
@@ -15,16 +23,39 @@ Lcoil  out   coil 10u
 Rcoil  coil  vmid 10
 .control
 save i(lcoil) i(vapd) i(vaps) v(xdut.xo.r) v(xdut.xo.gh)
-tran 5n 100u 0 10n
++ @n.xdut.xo.xxs.xmpo.nsg13_hv_pmos[ids] @n.xdut.xo.xxs.xmnbo.nsg13_hv_nmos[ids]
+tran 5n 113u 0 10n
+
+*---- device currents ----------------------------------------------------------
 let ihi = i(vapd)*1000
 let ilo = i(vaps)*1000
 let ismall = (ihi + ilo - abs(ihi - ilo))/2
-meas tran ipk_small_ma max ismall from=50u to=100u
-meas tran icoil_max_a max i(lcoil) from=50u to=100u
+let icoil = i(lcoil)*1000
+meas tran ipk_small_ma max ismall from=60u to=113u
+meas tran ipk_all_ma max ismall from=0 to=113u
+meas tran ipk_dn_ma max ismall from=63u to=70u
+meas tran ipk_up_ma max ismall from=88u to=95u
+meas tran icoil_max_a max i(lcoil) from=60u to=113u
+let icoil_pk_ma = icoil_max_a*1000
+
+*---- node K injection ---------------------------------------------------------
+* PSP reports both drain currents as positive in normal conduction: the
+* injection is the PMOS's source minus the NMOS's sink.
+let ik = (@n.xdut.xo.xxs.xmpo.nsg13_hv_pmos[ids] - @n.xdut.xo.xxs.xmnbo.nsg13_hv_nmos[ids])*1e6
+meas tran ik_q_ua find ik at=0.4u
+meas tran ik_src_ua find ik at=62.9u
+meas tran ik_snk_ua find ik at=87.9u
+meas tran tz_dn when icoil=0 fall=1 from=63u
+meas tran tz_up when icoil=0 rise=1 from=88u
+meas tran ik_dn_ua find ik at=tz_dn
+meas tran ik_up_ua find ik at=tz_up
+let dk_dn_ua = ik_dn_ua - ik_q_ua
+let dk_up_ua = ik_up_ua - ik_q_ua
+
+*---- slew of the core and the upper gate (design review R14) ------------------
 let sr = abs(deriv(v(xdut.xo.r)))/1e6
 let sg = abs(deriv(v(xdut.xo.gh)))/1e6
-meas tran core_slew_vus max sr from=50u to=100u
-meas tran gate_slew_vus max sg from=50u to=100u
-let icoil_pk_ma = icoil_max_a*1000
-print icoil_pk_ma
+meas tran core_slew_vus max sr from=60u to=113u
+meas tran gate_slew_vus max sg from=60u to=113u
+print icoil_pk_ma dk_dn_ua dk_up_ua
 .endc

@@ -17,7 +17,7 @@
 Xcore  inp inn r ib_core hold vbuf vss core_amp
 Xhi    r fbh rep gh xkb ib_hi hold vbuf vss buf_hi
 Xoc    oi fbl r rep gh isns ib_lo hold vdd vbuf vss pvd pvs out_core
-Xxs    isns oi xks itest test_h ib_x hold vbuf vss xsense
+Xxs    isns oi xks itest test_h ib_x hold good vbuf vss xsense
 Xbias  iref hiz_h ib_core ib_hi ib_lo ib_x hold good vdd vbuf vss bias
 Xlshz  hiz_l hiz_h hiz_hb vddl vbuf vss lvlshift
 Xlsts  test_l test_h test_hb vddl vbuf vss lvlshift

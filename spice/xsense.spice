@@ -1,44 +1,65 @@
-* xsense: cross-current sense and balance of pommel-drive (after Lish, "A Class A/B Floating Buffer
-* BiCMOS Power Op-Amp", Section II end and Appendix).
-*   msns (in out_core, mlo/20) draws Isns = I(mlo)/20. Here a cascode Mc, regulated by a small OTA,
-*   holds msns's drain (isns) at V(out), so that Isns tracks I(mlo) in saturation and in triode.
-*   Isns is measured by the diode Mpd and copied as a sink at xk; a limiter in the sense path clamps
-*   the sense current at ~1.4*Ix (~1.2*Ix with the test copy on; no wind-up of K during the sink
-*   half: design review R10).
-*   K gets half scale, Ix/2 - min(Isns, ~1.2*Ix)/2 with Ix = 22.5 uA (loop gain T ~ 4), through a
-*   100 kHz low-pass on the copy's gate (the loop's dominant pole): zero when Iq = 20*Ix = 0.45 mA.
-*   A 1:5 copy of Isns goes to itest when test is high: itest = I(mlo)/100.
-*   hiz (vbuf logic, high = hold): the bias gate is tied to vbuf, so Ix and the sink stop and xk is held
-*   by buf_hi's summer at its rest level.
-* Ports: isns out xk itest test ib hiz vbuf vss.  ib: the bias block sinks 10 uA from this pin.
-* Supply vbuf 3.0-3.6 V, about 0.07 mA at rest.
-.subckt xsense isns out xk itest test ib hiz vbuf vss
-XMp0  ib   ib   vbuf vbuf sg13_hv_pmos w=10u l=2u ng=1      ; 10 uA reference diode
-XMhs  ib   hizb vbuf vbuf sg13_hv_pmos w=2u l=0.4u ng=1     ; in hiz: all mirrors off
-XMix  xk   ib   vbuf vbuf sg13_hv_pmos w=11.25u l=2u ng=1   ; Ix/2 = 11.25 uA into K (half scale: loop gain T ~ 4)
-* Vds equaliser: PMOS-input OTA (out +, isns -) drives the NMOS cascode's gate
-XMot  ot   ib   vbuf vbuf sg13_hv_pmos w=5u l=2u ng=1       ; OTA tail 5 uA
+*-------------------------------------------------------------------------------
+* xsense.spice  cross-current sense, cycle average and balance
+*-------------------------------------------------------------------------------
+* The loop follows Lish, "A Class A/B Floating Buffer BiCMOS Power Op-Amp",
+* Section II end and Appendix, with its error taken as a current average: the
+* sense current Isns = I(mlo)/20 is clipped to 0..2*Ix (Ix = 22.5 uA), turned
+* into a voltage on a resistor, low-passed far below the excitation (~140 us),
+* and compared with Ix on a matched resistor. A symmetric excitation then
+* averages back to Ix, so no half cycle winds node K up. The comparing OTA's
+* tail bounds the authority at K to +-3 uA.
+.subckt xsense isns out xk itest test ib hold good vbuf vss
+
+*---- bias ---------------------------------------------------------------------
+XMp0  ib   ib   vbuf vbuf sg13_hv_pmos w=10u l=2u ng=1      ; 10 uA reference, line ib stays alive in hold
+XMpr  vref ib   vbuf vbuf sg13_hv_pmos w=5.625u l=2u ng=1   ; Ix/4 into Rref: one unit of Mlim
+XMpa  ib   hold bsw  vbuf sg13_hv_pmos w=2u l=0.4u ng=1     ; passes the bias to the switched line
+XMhs  bsw  holdb vbuf vbuf sg13_hv_pmos w=2u l=0.4u ng=1    ; in hold: switched line to vbuf, sense and OTA off
+
+*---- msns drain held at out ---------------------------------------------------
+XMot  ot   bsw  vbuf vbuf sg13_hv_pmos w=5u l=2u ng=1       ; equaliser tail 5 uA
 XMo1  o1   out  ot   ot   sg13_hv_pmos w=10u l=1u ng=1      ; + input
-XMo2  cg   isns ot   ot   sg13_hv_pmos w=10u l=1u ng=1      ; - input; output cg rises when out > isns
-XMo3  o1   o1   vss  vss  sg13_hv_nmos w=4u l=2u ng=1       ; mirror load, 2.5 uA, Vov ~0.3 V
+XMo2  cg   isns ot   ot   sg13_hv_pmos w=10u l=1u ng=1      ; - input, cg rises when out > isns
+XMo3  o1   o1   vss  vss  sg13_hv_nmos w=4u l=2u ng=1       ; mirror load, Vov ~0.3 V
 XMo4  cg   o1   vss  vss  sg13_hv_nmos w=4u l=2u ng=1       ; matched to XMo3
-XCcg  cg   vss  cap_cmim w=12u l=12u                        ; ~0.2 pF: dominant pole of the equaliser
-XMc   pdn  cg   isns isns sg13_hv_nmos w=100u l=0.45u ng=10 ; cascode in an isolated p-well (no body effect), wide: low Vgs, as the OTA's output stops near 1.8 V
-* Isns measurement, clamp and copies. Mpd and its copies share the source node s, fed through the
-* limiter Mlim (35 uA): below the clamp the copies are exact; above it, s falls, msns goes into triode
-* and the sense current itself stops at 35 uA/1.1 = ~1.4*Ix, however hard mlo sinks (review R10).
-XMlim s    ib   vbuf vbuf sg13_hv_pmos w=35u l=2u ng=4      ; limiter: 3.5 x 10 uA = 35 uA for Isns and its copies
-XMpd  pdn  pdn  s    vbuf sg13_hv_pmos w=40u l=2u ng=4      ; diode carrying Isns (22.5 uA at rest)
-XMpx  nx   pdn  s    vbuf sg13_hv_pmos w=4u l=2u ng=1       ; 1:10 copy of Isns
-XMnx  nx   nx   vss  vss  sg13_hv_nmos w=2u l=2u ng=1       ; fold the copy down
-XRf   nx   nxf  vss  rhigh w=0.5u l=184u b=0               ; 500 kOhm and Cf: the loop's dominant pole, ~100 kHz
-XCf   nxf  vss  cap_cmim w=45u l=45u                      ; ~3 pF
-XMnx2 xk   nxf  vss  vss  sg13_hv_nmos w=10u l=2u ng=5      ; x5: sinks min(Isns, ~27 uA)/2 from K
-* test-pin copy, 1:5, switched by test (its 4.5 uA also passes Mlim: the clamp is ~27 uA then)
+XCcg  cg   vss  cap_cmim w=12u l=12u                        ; ~0.2 pF, equaliser's dominant pole
+XMc   pdn  cg   isns isns sg13_hv_nmos w=100u l=0.45u ng=10 ; isolated p-well: no body effect at 0.9 V
+
+*---- sense diode, clip and copies ---------------------------------------------
+* Mlim feeds the common source s of the diode and its copies, so below the
+* clip the copies are exact and above it Isns itself stops at Mlim/1.25.
+XMlim s    bsw  vbuf vbuf sg13_hv_pmos w=56.25u l=2u ng=10  ; 56.25 uA: Isns clips at 45 uA = 2*Ix
+XMpd  pdn  pdn  s    vbuf sg13_hv_pmos w=40u l=2u ng=4      ; carries Isns
+XMpf  v1   pdn  s    vbuf sg13_hv_pmos w=10u l=2u ng=1      ; Isns/4 into Rsen
+XRsen v1   vss  vss rhigh w=1u l=56.5u b=0                  ; 80 kOhm: 0.45 V at Ix, 0.9 V at the clip
+XRref vref vss  vss rhigh w=1u l=56.5u b=0                  ; matched to Rsen: the average's target
+
+*---- cycle average ------------------------------------------------------------
+XRf   v1   vfr  vss rhigh w=0.5u l=4700u b=0                ; 14 MOhm with Cf: tau ~140 us, +-1 uA ripple at K
+XMsf  vfr  holdb vf  vss  sg13_hv_nmos w=1u l=0.45u ng=1    ; open in hold: Cf keeps the learned state
+XCf   vf   vss  cap_cmim w=80u l=80u                        ; ~9.5 pF
+XMsp  vref goodb vf  vss  sg13_hv_nmos w=1u l=0.45u ng=1    ; precharge to Ix until the supplies are good
+
+*---- balance OTA into K -------------------------------------------------------
+XMta  ta   bsw  vbuf vbuf sg13_hv_pmos w=2.2u l=2u ng=1     ; tail 2.2 uA: +-2.2 uA authority at K
+XMq1  qa   vf   ta   ta   sg13_hv_pmos w=40u l=1u ng=4      ; average, near weak inversion: Gm ~20 uS
+XMq2  qb   vref ta   ta   sg13_hv_pmos w=40u l=1u ng=4      ; target, matched to XMq1
+XMna  qa   qa   vss  vss  sg13_hv_nmos w=2u l=4u ng=1       ; diode of the average's side
+XMnb  qb   qb   vss  vss  sg13_hv_nmos w=2u l=4u ng=1       ; diode of the target's side
+XMna2 pm   qa   vss  vss  sg13_hv_nmos w=2u l=4u ng=1       ; copy to the PMOS mirror
+XMpm  pm   pm   vbuf vbuf sg13_hv_pmos w=4u l=4u ng=1       ; PMOS diode
+XMpo  xk   pm   vbuf vbuf sg13_hv_pmos w=4u l=4u ng=1       ; sources I(qa) into K
+XMnbo xk   qb   vss  vss  sg13_hv_nmos w=2u l=4u ng=1       ; sinks I(qb) from K: net I(qa) - I(qb)
+
+*---- test-pin copy ------------------------------------------------------------
 XMpt  tp   pdn  s    vbuf sg13_hv_pmos w=8u l=2u ng=1       ; Isns/5 = I(mlo)/100
 XMsw  itest testb tp vbuf sg13_hv_pmos w=10u l=0.4u ng=1    ; on when test = 1
-XMt1  testb test vbuf vbuf sg13_hv_pmos w=2u l=0.4u ng=1    ; small inverter for the switch's gate
-XMt2  testb test vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1   ; its pull-down
-XMi1  hizb hiz  vbuf vbuf sg13_hv_pmos w=2u l=0.4u ng=1     ; small inverter for XMhs's gate
-XMi2  hizb hiz  vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1    ; its pull-down
+
+*---- logic --------------------------------------------------------------------
+XMt1  testb test vbuf vbuf sg13_hv_pmos w=2u l=0.4u ng=1
+XMt2  testb test vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1
+XMh1  holdb hold vbuf vbuf sg13_hv_pmos w=2u l=0.4u ng=1
+XMh2  holdb hold vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1
+XMg1  goodb good vbuf vbuf sg13_hv_pmos w=2u l=0.4u ng=1
+XMg2  goodb good vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1
 .ends xsense
