@@ -1,0 +1,559 @@
+#-------------------------------------------------------------------------------
+# out_core.py  drawn output core of pommel-drive
+#-------------------------------------------------------------------------------
+import os
+import klayout.db as db
+
+#---- buf_lo devices (sizes of spice/buf_lo.spice) -----------------------------
+# name    d      g      s      b      w    l     ng
+PMOS = [
+    ("Mi1",  "hizb", "hiz",  "vbuf", "vbuf", 2,  0.4, 1),
+    ("Mphs", "pd",   "hizb", "vbuf", "vbuf", 2,  0.4, 1),
+    ("Mhs",  "ib",   "hizb", "vbuf", "vbuf", 2,  0.4, 1),
+    ("Msp",  "sm",   "hiz",  "repl", "vbuf", 20, 0.4, 4),
+    ("Mp0",  "ib",   "ib",   "vbuf", "vbuf", 10, 2,   1),
+    ("Mpb2", "vcn",  "ib",   "vbuf", "vbuf", 10, 2,   1),
+    ("Mpi",  "repl", "ib",   "vbuf", "vbuf", 9,  2,   1),
+    ("Mpt",  "tail", "ib",   "vbuf", "vbuf", 50, 2,   5),
+    ("Mpd",  "pd",   "pd",   "vbuf", "vbuf", 40, 4,   4),
+    ("Mpo",  "gl",   "pd",   "vbuf", "vbuf", 80, 4,   8),
+    ("Ma",   "da",   "fb",   "sa",   "sa",   20, 1,   2),
+    ("Mb",   "db",   "r",    "sb",   "sb",   20, 1,   2),
+]
+NMOS = [
+    ("Mi2",  "hizb", "hiz",  "vss",  "vss",  1,  0.45, 1),
+    ("Mhd",  "hz1",  "hiz",  "vss",  "vss",  1,  0.45, 1),
+    ("Msn",  "sm",   "hizb", "repl", "vss",  10, 0.45, 2),
+    ("Mcb2", "cb1",  "cb1",  "vss",  "vss",  10, 2,    1),
+    ("Mcb1", "vcn",  "vcn",  "cb1",  "vss",  10, 2,    1),
+    ("Mnbc", "pd",   "vcn",  "pc",   "vss",  10, 1,    1),
+    ("Mnb2", "pc",   "db",   "vss",  "vss",  20, 4,    2),
+    ("Mna",  "da",   "da",   "vss",  "vss",  20, 4,    2),
+    ("Mnb",  "db",   "db",   "vss",  "vss",  20, 4,    2),
+    ("Mno",  "gl",   "da",   "vss",  "vss",  40, 4,    4),
+]
+# name    a      b      kind     w    l     bends (folds keep each leg near 10 um)
+RES = [
+    ("Rsa",  "tail", "sa",  "rppd",  1,   45,  3),
+    ("Rsb",  "tail", "sb",  "rppd",  1,   45,  3),
+    ("Rsum", "gl",   "sm",  "rhigh", 1,   72,  5),
+    ("Rhd",  "gl",   "hz1", "rhigh", 0.5, 515, 47),
+]
+
+#---- power devices (spice/out_core.spice) -------------------------------------
+MHI_SEGMENTS = 4       # 4 x 50 fingers of 10 um: mhi 2000u/0.45u
+MHI_FINGERS = 50
+MHIR_ISLANDS = 3       # 3 x 3 fingers of 10 um: mhir 90u, one island between segments
+WF_HI = 10.0
+WF_LO = 6.0            # mlo 100, mlor 2, msns 5 fingers of 6 um
+L_POWER = 0.45
+
+#---- sheet and via resistance -------------------------------------------------
+# Ohm per square and Ohm per cut, from the kit's Magic extraction rules
+# (libs.tech/magic/ihp-sg13g2-extract.tech, high-resistance corner hrhc, the worst case).
+RHO = {"Metal1": 0.135, "Metal2": 0.103, "Metal3": 0.103, "Metal4": 0.103, "Metal5": 0.103}
+RCUT = {"Cont": 22.0, "Via1": 20.0, "Via2": 20.0, "Via3": 20.0, "Via4": 20.0}
+
+#---- layers -------------------------------------------------------------------
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+          "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
+          "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+          "TopVia1": (125, 0), "TopMetal1": (126, 0)}
+PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2)}
+VIA = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+
+ly = db.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+top = ly.create_cell("out_core")
+layer = {k: ly.layer(*v) for k, v in LAYERS.items()}
+pin_layer = {k: ly.layer(*v) for k, v in PIN.items()}
+
+
+def g(v):
+    return round(v * 200) / 200
+
+
+def rect(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(db.DBox(g(min(x1, x2)), g(min(y1, y2)), g(max(x1, x2)), g(max(y1, y2))))
+
+
+def cuts(name, x1, y1, x2, y2, size=0.19, space=0.22):
+    nx = max(1, int((x2 - x1 + space + 1e-6) // (size + space)))
+    ny = max(1, int((y2 - y1 + space + 1e-6) // (size + space)))
+    if nx > 3 and ny > 3 and space < 0.29:
+        # arrays of more than 3 x 3 cuts need the wider space (V1.b1 and the like)
+        return cuts(name, x1, y1, x2, y2, size, 0.29 if size < 0.2 else space)
+    ox = x1 + (x2 - x1 - nx * size - (nx - 1) * space) / 2
+    oy = y1 + (y2 - y1 - ny * size - (ny - 1) * space) / 2
+    for i in range(nx):
+        for j in range(ny):
+            x = g(ox + i * (size + space))
+            y = g(oy + j * (size + space))
+            top.shapes(layer[name]).insert(db.DBox(x, y, x + size, y + size))
+    return nx * ny
+
+
+def via(lower, x1, y1, x2, y2):
+    """One via array from metal lower to the next, with both metals drawn."""
+    upper = METALS[METALS.index(lower) + 1]
+    rect(lower, x1, y1, x2, y2)
+    rect(upper, x1, y1, x2, y2)
+    return cuts(VIA[lower], x1 + 0.06, y1 + 0.06, x2 - 0.06, y2 - 0.06)
+
+
+def stack(lower, upper, x1, y1, x2, y2):
+    i = METALS.index(lower)
+    while METALS[i] != upper:
+        via(METALS[i], x1, y1, x2, y2)
+        i += 1
+
+
+def pcell(name, x, y, trans=db.DTrans.R0, **params):
+    cell = ly.create_cell(name, "SG13_dev", params)
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(trans, db.DVector(g(x), g(y)))))
+    return cell
+
+
+def tap(x1, y1, x2, y2, ptype):
+    rect("Activ", x1, y1, x2, y2)
+    if ptype:
+        rect("pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+    cuts("Cont", x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07, 0.16, 0.18)
+    rect("Metal1", x1, y1, x2, y2)
+
+
+def ring(x1, y1, x2, y2, width, ptype):
+    tap(x1, y1, x2, y1 + width, ptype)
+    tap(x1, y2 - width, x2, y2, ptype)
+    for xa in (x1, x2 - width):
+        rect("Activ", xa, y1, xa + width, y2)
+        rect("Metal1", xa, y1, xa + width, y2)
+        if ptype:
+            rect("pSD", xa - 0.1, y1 - 0.1, xa + width + 0.1, y2 + 0.1)
+        cuts("Cont", xa + 0.07, y1 + width + 0.2, xa + width - 0.07, y2 - width - 0.2, 0.16, 0.18)
+
+
+def label(metal, x1, y1, x2, y2, name):
+    rect(metal, x1, y1, x2, y2)
+    top.shapes(pin_layer[metal]).insert(db.DBox(g(x1), g(y1), g(x2), g(y2)))
+    top.shapes(pin_layer[metal]).insert(db.DText(name, db.DTrans(db.DVector(g((x1 + x2) / 2), g((y1 + y2) / 2)))))
+
+
+def gaps(x1, x2, blocked, clear):
+    """The parts of [x1, x2] at least clear away from every blocked interval."""
+    parts, start = [], x1
+    for b1, b2 in sorted(blocked):
+        if b1 - clear > start:
+            parts.append((start, min(b1 - clear, x2)))
+        start = max(start, b2 + clear)
+    if x2 > start:
+        parts.append((start, x2))
+    return [(a, b) for a, b in parts if b > a]
+
+
+#---- MOS strips ---------------------------------------------------------------
+# A strip is one PCell whose fingers are wired one by one: column k lies between fingers k-1
+# and k, cols[k] is its net and gates[j] the gate of finger j. Dummies are fingers whose
+# gate and both columns share one net; LVS drops them.
+def strip(kind, x0, y0, wf, l, cols, gates, bar_up=True, gate_ext=0.0):
+    n = len(gates)
+    pitch = 0.38 + l
+    pcell(kind, x0, y0, w=f"{n * wf:.3f}u", l=f"{l:.2f}u", ng=n)
+    colx = [x0 + 0.15 + pitch * k for k in range(n + 1)]
+    for x in colx:
+        rect("Metal1", x - 0.145, y0, x + 0.145, y0 + wf)
+    # gate bar, one run of equal gate nets at a time
+    edge, sign = (y0 + wf, 1) if bar_up else (y0, -1)
+    bars, k = [], 0
+    while k < n:
+        j = k
+        while j + 1 < n and gates[j + 1] == gates[k]:
+            j += 1
+        xa, xb = x0 + 0.34 + pitch * k, x0 + 0.34 + pitch * j + l
+        if j == n - 1:
+            xb += gate_ext
+        rect("GatPoly", xa, edge + sign * 0.07, xb, edge + sign * 0.51)
+        cuts("Cont", xa + 0.07, min(edge + sign * 0.23, edge + sign * 0.39), xb - 0.07,
+             max(edge + sign * 0.23, edge + sign * 0.39), 0.16, 0.18)
+        ma, mb = xa, xb
+        # a run whose net is also an outer column's ties to it (dummies, diodes at an end)
+        if cols[k] == gates[k] and k == 0:
+            ma = colx[0] - 0.145
+            rect("Metal1", colx[0] - 0.145, edge, colx[0] + 0.145, edge + sign * 0.44)
+        if cols[j + 1] == gates[k] and j == n - 1:
+            mb = max(xb, colx[n] + 0.145)
+            rect("Metal1", colx[n] - 0.145, edge, colx[n] + 0.145, edge + sign * 0.44)
+        rect("Metal1", ma, edge + sign * 0.18, mb, edge + sign * 0.44)
+        bars.append((gates[k], xa, xb, k, j))
+        k = j + 1
+    return colx, bars
+
+
+def bar_y(y0, wf, bar_up):
+    """The y range of a stack landing on a gate bar."""
+    return (y0 + wf + 0.12, y0 + wf + 0.5) if bar_up else (y0 - 0.5, y0 - 0.12)
+
+
+def gate_stack(x, y0, wf, bar_up, upper):
+    """From a gate bar up to Metal3 or Metal4 at x."""
+    edge, sign = (y0 + wf, 1) if bar_up else (y0, -1)
+    b1, b2 = bar_y(y0, wf, bar_up)
+    cuts("Via1", x - 0.095, edge + sign * 0.215, x + 0.095, edge + sign * 0.405)
+    rect("Metal2", x - 0.2, b1, x + 0.2, b2)
+    via("Metal2", x - 0.2, b1, x + 0.2, b2)
+    if upper == "Metal4":
+        via("Metal3", x - 0.2, b1, x + 0.2, b2)
+
+
+def tab(x, y1, y2):
+    """Via1 and via2 arrays down one column: from its Metal1 to a Metal3 plate."""
+    rect("Metal2", x - 0.195, y1, x + 0.195, y2)
+    n1 = cuts("Via1", x - 0.095, y1 + 0.06, x + 0.095, y2 - 0.06)
+    n2 = cuts("Via2", x - 0.095, y1 + 0.06, x + 0.095, y2 - 0.06)
+    return n1, n2
+
+
+def column_ohm(wf, ncont, n1, n2, n3=0):
+    """One strapped column: contacts, half the finger of Metal1, via1, via2 (and via3)."""
+    r = RCUT["Cont"] / ncont + RHO["Metal1"] * (wf / 2) / 0.29 + RCUT["Via1"] / n1 + RCUT["Via2"] / n2
+    return r + (RCUT["Via3"] / n3 if n3 else 0.0)
+
+
+CONT_PER_COLUMN = {wf: int((wf - 0.14 + 0.18) // 0.34) for wf in (WF_HI, WF_LO)}
+
+#---- floor plan (um) ----------------------------------------------------------
+NW = 1.05                              # isolbox wall
+IN_X = 0.9                             # inner wall to active
+IN_Y_LOW = 3.0                         # inner wall to active, body tap below
+IN_Y_HIGH = 1.3                        # inner wall to active, gate bar above
+GAP_ISO = 0.8                          # between isolboxes (nBuLay 1.5 apart)
+PITCH_HI = 0.38 + L_POWER
+
+X_LEFT = 4.0                           # left wall of the first isolbox
+Y_PVSS = (0.0, 4.0)
+A_LO = 9.5                             # bottom of the lower strip
+Y_OUT = (20.5, 24.5)
+Y_ISO = 26.0                           # bottom of the isolboxes
+A_HI = Y_ISO + NW + IN_Y_LOW           # bottom of the upper strips
+Y_ISO_TOP = A_HI + WF_HI + IN_Y_HIGH + NW
+Y_PVDD = (Y_ISO_TOP + 2.2, Y_ISO_TOP + 6.2)
+
+straps = {"pvdd": [], "out_hi": [], "out_lo": [], "pvss": []}
+
+#---- upper array: mhi and mhir in isolated p-wells ------------------------------
+# Order M R M R M R M: the replica islands sit symmetric about the centre of mhi.
+m_cols = ["out"] + ["out" if k % 2 else "pvdd" for k in range(1, MHI_FINGERS + 2)] + ["out"]
+m_gates = ["out"] + ["gh"] * MHI_FINGERS + ["out"]
+r_cols = ["r", "r", "rep", "r", "rep", "rep"]
+r_gates = ["r", "rep", "rep", "rep", "rep"]
+islands = []
+for i in range(2 * MHI_SEGMENTS - 1):
+    islands.append(("mhi", m_cols, m_gates) if i % 2 == 0 else ("mhir", r_cols, r_gates))
+
+x = X_LEFT
+gh_stacks, vdd_walls = [], []
+for kind, cols, gates in islands:
+    n = len(gates)
+    active_w = 0.3 + n * PITCH_HI
+    inner_w = active_w + 2 * IN_X
+    inner_h = IN_Y_LOW + WF_HI + IN_Y_HIGH
+    pcell("isolbox", x + NW, Y_ISO + NW, l=f"{inner_w + 2 * NW:.3f}u", w=f"{inner_h + 2 * NW:.3f}u",
+          cont_ring="O")
+    vdd_walls.append((x, x + inner_w + 2 * NW))
+    x0 = x + NW + IN_X
+    colx, bars = strip("nmosHV", x0, A_HI, WF_HI, L_POWER, cols, gates)
+
+    # body tap, tied to the source columns
+    body = "out" if kind == "mhi" else "r"
+    tap(x0, A_HI - 2.1, x0 + active_w, A_HI - 1.3, True)
+    for k, net in enumerate(cols):
+        if net == body:
+            rect("Metal1", colx[k] - 0.145, A_HI - 1.3, colx[k] + 0.145, A_HI)
+
+    # columns to Metal3: sources in the lower half, drains in the upper
+    low, high = (A_HI + 0.1, A_HI + WF_HI / 2 - 0.3), (A_HI + WF_HI / 2 + 0.3, A_HI + WF_HI - 0.15)
+    for k, net in enumerate(cols):
+        n1, n2 = tab(colx[k], *(low if net in ("out", "r") else high))
+        if net == "pvdd":
+            straps["pvdd"].append(column_ohm(WF_HI, CONT_PER_COLUMN[WF_HI], n1, n2))
+        elif net == "out" and 0 < k < len(cols) - 1:
+            straps["out_hi"].append(column_ohm(WF_HI, CONT_PER_COLUMN[WF_HI], n1, n2))
+    xa, xb = colx[0] - 0.3, colx[-1] + 0.3
+    gb = bar_y(A_HI, WF_HI, True)
+    if kind == "mhi":
+        # gh stacks every 8th finger, pvdd teeth up between them, out teeth down to the out strip
+        stacks = [x0 + 0.34 + PITCH_HI * f + L_POWER / 2 for f in range(4, MHI_FINGERS + 1, 8)]
+        for sx in stacks:
+            gate_stack(sx, A_HI, WF_HI, True, "Metal4")
+        gh_stacks += stacks
+        rect("Metal3", xa, low[0], xb, low[1])
+        rect("Metal3", xa, high[0], xb, high[1])
+        teeth = gaps(xa, xb, [(sx - 0.2, sx + 0.2) for sx in stacks], 0.45)
+        for t1, t2 in teeth:
+            rect("Metal3", t1, high[1], t2, Y_PVDD[0])
+        straps["pvdd_teeth"] = straps.get("pvdd_teeth", []) + [(t2 - t1, Y_PVDD[0] - (high[0] + high[1]) / 2)
+                                                              for t1, t2 in teeth]
+        rect("Metal3", xa, Y_OUT[1], xb, low[1])
+        straps["out_hi_teeth"] = straps.get("out_hi_teeth", []) + [(xb - xa, (low[0] + low[1]) / 2 - Y_OUT[1])]
+    else:
+        # replica: r and rep plates, each up to its Metal4 line
+        rect("Metal3", xa, low[0], xb, low[1])
+        rect("Metal3", xa, high[0], xb, high[1])
+        cuts("Via3", xa + 0.1, A_HI + 1.06, xb - 0.1, A_HI + 1.74)
+        cuts("Via3", xa + 0.1, A_HI + 6.56, xb - 0.1, A_HI + 7.24)
+    x += inner_w + 2 * NW + GAP_ISO
+X_RIGHT = x - GAP_ISO                  # right wall of the last isolbox
+
+# Metal4 lines along the upper array: r, rep and gh
+rect("Metal4", X_LEFT, A_HI + 1.0, X_RIGHT, A_HI + 1.8)
+rect("Metal4", X_LEFT, A_HI + 6.5, X_RIGHT, A_HI + 7.3)
+rect("Metal4", X_LEFT, gb[0] - 0.08, X_RIGHT, gb[1] + 0.08)
+
+# isolbox walls to vdd: Metal1 bridges along the top walls
+wall_y = Y_ISO_TOP - NW / 2
+for (a1, a2), (b1, b2) in zip(vdd_walls, vdd_walls[1:]):
+    rect("Metal1", a2 - 0.6, wall_y - 0.15, b1 + 0.6, wall_y + 0.15)
+
+# substrate ring round the upper array
+ring(X_LEFT - 1.6, Y_ISO - 1.6, X_RIGHT + 1.6, Y_ISO_TOP + 1.6, 0.7, True)
+
+# pvdd and out strips
+rect("Metal3", X_LEFT - 1.6, Y_PVDD[0], X_RIGHT + 1.6, Y_PVDD[1])
+rect("Metal3", X_LEFT - 1.6, Y_OUT[0], X_RIGHT + 1.6, Y_OUT[1])
+
+#---- lower array: mlo, mlor and msns in one strip ------------------------------
+# Pairs of fingers share a drain: 50 pairs of mlo, one of mlor, two of msns, and msns's fifth
+# finger at the right end, where a dummy on isns closes the strip. Centroids (in fingers from
+# the left dummy): mlo 54.0, mlor 53.5, msns 53.8, array 54.
+PAIR_MSNS, PAIR_MLOR = (12, 27), 26
+lo_cols, lo_gates = ["pvss", "pvss"], ["pvss"]
+for u in range(53):
+    role = "isns" if u in PAIR_MSNS else "repl" if u == PAIR_MLOR else "out"
+    lo_cols += [role, "pvss"]
+    lo_gates += ["repl" if role == "repl" else "gl"] * 2
+lo_cols += ["isns", "isns"]
+lo_gates += ["gl", "isns"]
+n_lo = len(lo_gates)
+X_MID = (X_LEFT + X_RIGHT) / 2
+x_lo = g(X_MID - (0.3 + n_lo * PITCH_HI) / 2)
+colx, bars = strip("nmosHV", x_lo, A_LO, WF_LO, L_POWER, lo_cols, lo_gates)
+x_lo_end = x_lo + 0.3 + n_lo * PITCH_HI
+k = 2 * PAIR_MLOR + 2                  # mlor is a diode: its drain column runs up into its gate bar
+rect("Metal1", colx[k] - 0.145, A_LO + WF_LO, colx[k] + 0.145, A_LO + WF_LO + 0.44)
+
+# columns to Metal3: sources in the lower half, drains in the upper
+low, high = (A_LO + 0.1, A_LO + WF_LO / 2 - 0.3), (A_LO + WF_LO / 2 + 0.3, A_LO + WF_LO - 0.15)
+special = []
+for k, net in enumerate(lo_cols):
+    n1, n2 = tab(colx[k], *(low if net == "pvss" else high))
+    if net == "pvss" and k > 1:
+        straps["pvss"].append(column_ohm(WF_LO, CONT_PER_COLUMN[WF_LO], n1, n2))
+    elif net == "out":
+        straps["out_lo"].append(column_ohm(WF_LO, CONT_PER_COLUMN[WF_LO], n1, n2))
+    elif net in ("isns", "repl"):
+        # own Metal3 pad and a via3 onto its Metal4 line
+        rect("Metal3", colx[k] - 0.25, high[0], colx[k] + 0.25, high[1])
+        line = (A_LO + 3.4, A_LO + 4.0) if net == "repl" else (A_LO + 4.6, A_LO + 5.2)
+        cuts("Via3", colx[k] - 0.095, line[0] + 0.1, colx[k] + 0.095, line[1] - 0.1)
+        special.append((colx[k] - 0.25, colx[k] + 0.25))
+xa, xb = colx[0] - 0.3, colx[-1] + 0.3
+gb = bar_y(A_LO, WF_LO, True)
+stacks = []
+for net, b1, b2, k, j in bars:
+    if net == "gl":
+        for f in range(k + 2, j - 1, 8):
+            stacks.append(x_lo + 0.34 + PITCH_HI * f + L_POWER / 2)
+for sx in stacks:
+    gate_stack(sx, A_LO, WF_LO, True, "Metal4")
+
+# pvss plate and teeth down to the pvss strip; out plate in pieces round the
+# isns and repl pads, with teeth up to the out strip between the gl stacks
+rect("Metal3", xa, low[0], xb, low[1])
+rect("Metal3", xa, Y_PVSS[1], xb, low[1])
+straps["pvss_teeth"] = [(xb - xa, (low[0] + low[1]) / 2 - Y_PVSS[1])]
+straps["out_lo_teeth"] = []
+for p1, p2 in gaps(xa, xb, special, 0.3):
+    if not any(p1 < colx[k] < p2 for k, net in enumerate(lo_cols) if net == "out"):
+        continue
+    rect("Metal3", p1, high[0], p2, high[1])
+    for t1, t2 in gaps(p1, p2, [(sx - 0.2, sx + 0.2) for sx in stacks], 0.45):
+        # no step under 0.25 um where a tooth leaves its plate
+        t1 = p1 + 0.25 if 0 < t1 - p1 < 0.25 else t1
+        t2 = p2 - 0.25 if 0 < p2 - t2 < 0.25 else t2
+        if t2 - t1 < 0.5:
+            continue
+        rect("Metal3", t1, high[1], t2, Y_OUT[0])
+        straps["out_lo_teeth"].append((t2 - t1, Y_OUT[0] - (high[0] + high[1]) / 2))
+
+# Metal4 lines along the lower array: repl, isns and gl
+X_JOIN = X_RIGHT + 5.0                 # start of buf_lo's junction columns
+rect("Metal4", xa, A_LO + 3.4, X_JOIN, A_LO + 4.0)
+rect("Metal4", xa, A_LO + 4.6, x_lo_end + 12.0, A_LO + 5.2)
+rect("Metal4", xa, gb[0] - 0.08, X_JOIN, gb[1] + 0.08)
+
+# guard rings: substrate ring (vss), then an n-well collector ring (vdd) round it
+g_in = (x_lo - 1.9, A_LO - 1.9, x_lo_end + 1.9, A_LO + WF_LO + 1.5)
+ring(*g_in, 0.7, True)
+g_nw = (g_in[0] - 2.6, g_in[1] - 2.6, g_in[2] + 2.6, g_in[3] + 2.6)
+for x1, y1, x2, y2 in ((g_nw[0], g_nw[1], g_nw[2], g_nw[1] + 1.6), (g_nw[0], g_nw[3] - 1.6, g_nw[2], g_nw[3]),
+                       (g_nw[0], g_nw[1], g_nw[0] + 1.6, g_nw[3]), (g_nw[2] - 1.6, g_nw[1], g_nw[2], g_nw[3])):
+    rect("NWell", x1, y1, x2, y2)
+ring(g_nw[0] + 0.5, g_nw[1] + 0.5, g_nw[2] - 0.5, g_nw[3] - 0.5, 0.6, False)
+
+rect("Metal3", xa, Y_PVSS[0], xb, Y_PVSS[1])
+
+#---- vdd and vss ---------------------------------------------------------------
+X_VDD = (0.4, 1.4)
+rect("Metal2", X_VDD[0], g_nw[1] + 0.5, X_VDD[1], Y_ISO_TOP)
+via("Metal1", X_LEFT + 0.37, Y_ISO + 6.0, X_LEFT + 0.65, Y_ISO + 9.0)
+rect("Metal2", X_VDD[0], Y_ISO + 6.0, X_LEFT + 0.65, Y_ISO + 9.0)
+via("Metal1", g_nw[0] + 0.5, g_nw[1] + 4.0, g_nw[0] + 1.1, g_nw[1] + 6.0)
+rect("Metal2", X_VDD[0], g_nw[1] + 4.0, g_nw[0] + 1.1, g_nw[1] + 6.0)
+label("Metal2", X_VDD[0], Y_ISO + 10.0, X_VDD[1], Y_ISO + 12.0, "vdd")
+
+X_VSS = (X_RIGHT + 2.4, X_RIGHT + 3.6)
+rect("Metal2", X_VSS[0], g_in[1], X_VSS[1], Y_ISO_TOP + 1.6)
+via("Metal1", X_RIGHT + 0.9, Y_ISO + 6.0, X_RIGHT + 1.6, Y_ISO + 9.0)
+rect("Metal2", X_RIGHT + 0.9, Y_ISO + 6.0, X_VSS[1], Y_ISO + 9.0)
+via("Metal1", g_in[2] - 0.7, g_in[1] + 1.5, g_in[2], g_in[1] + 3.5)
+rect("Metal2", g_in[2] - 0.7, g_in[1] + 1.5, X_VSS[1], g_in[1] + 3.5)
+label("Metal2", X_VSS[0], Y_ISO + 10.0, X_VSS[1], Y_ISO + 12.0, "vss")
+
+#---- Miller capacitor: top plate gl, bottom plate out ---------------------------
+cx, cy = g_nw[2] + 3.0, gb[1] + 2.8
+pcell("cmim", cx, cy, w="10u", l="10u")
+cuts("Via4", cx + 1.0, Y_OUT[0] + 0.5, cx + 9.0, Y_OUT[1] - 0.5)
+via("Metal3", cx + 1.0, Y_OUT[0] + 0.5, cx + 9.0, Y_OUT[1] - 0.5)
+rect("TopMetal1", cx + 3.0, gb[0] - 1.0, cx + 7.0, cy + 5.0)
+rect("Metal5", cx + 3.5, gb[0] - 0.5, cx + 6.5, gb[1] + 0.5)
+cuts("TopVia1", cx + 3.6, gb[0] - 0.4, cx + 6.4, gb[1] + 0.4, 0.42, 0.42)
+cuts("Via4", cx + 3.6, gb[0] - 0.02, cx + 6.4, gb[1] + 0.02)
+
+#---- buf_lo: NMOS row, channel, PMOS row ------------------------------------------
+# Every terminal drops a Metal3 stub onto its net's Metal2 track in the channel: NMOS from
+# below onto the lower tracks, PMOS from above onto the upper ones. A net on both sides, or
+# one from the power array, is joined by a Metal3 column at the channel's left end.
+Y_N = 3.0                              # bottom of the NMOS actives
+Y_CH = Y_N + 11.0                      # first channel track
+GATE_EXT = 1.1
+terminals = {"n": [], "p": []}         # (net, x, y of the pad's channel end)
+
+
+def place_mos(kind, x, y0, wf, l, ng, d, gate, s, body, bar_up, tie_y):
+    cols = [s if k % 2 == 0 else d for k in range(ng + 1)]
+    colx, bars = strip(kind, x, y0, wf, l, cols, [gate] * ng, bar_up, GATE_EXT)
+    row = "n" if bar_up else "p"
+    pad = (y0 + wf - 0.7, y0 + wf - 0.15) if bar_up else (y0 + 0.15, y0 + 0.7)
+    for k, net in enumerate(cols):
+        tab(colx[k], *pad)
+        terminals[row].append((net, colx[k], pad[0] if bar_up else pad[1]))
+        if net == body:
+            rect("Metal1", colx[k] - 0.145, tie_y, colx[k] + 0.145, y0 if bar_up else y0 + wf)
+    gx = x + 0.34 + (0.38 + l) * (ng - 1) + l + GATE_EXT - 0.3
+    gate_stack(gx, y0, wf, bar_up, "Metal3")
+    b1, b2 = bar_y(y0, wf, bar_up)
+    terminals[row].append((gate, gx, b1 if bar_up else b2))
+    return x + 0.3 + ng * (0.38 + l) + GATE_EXT
+
+
+def place_res(x, y, kind, a, b, w, length, bends, row):
+    leg = g((length - bends * (0.18 + 2 * w)) / (bends + 1))
+    trans = db.DTrans.M0 if row == "n" else db.DTrans.R0
+    cell = ly.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{leg:.3f}u", "b": bends, "ps": "0.18u"})
+    box = cell.dbbox().transformed(trans)
+    dy = y - box.top if row == "n" else y - box.bottom
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(trans, db.DVector(g(x - box.left), g(dy)))))
+    ends = [s.dbox.transformed(db.DTrans(trans, db.DVector(g(x - box.left), g(dy))))
+            for s in cell.each_shape(ly.layer(8, 2))]
+    for net, e in zip((a, b), sorted(ends, key=lambda e: e.left)):
+        cx_, cy_ = e.center().x, e.center().y
+        cuts("Via1", cx_ - 0.095, cy_ - 0.095, cx_ + 0.095, cy_ + 0.095)
+        via("Metal2", cx_ - 0.2, cy_ - 0.2, cx_ + 0.2, cy_ + 0.2)
+        terminals[row].append((net, cx_, cy_ + 0.2 if row == "n" else cy_ - 0.2))
+    return x + box.width()
+
+
+lower = sorted({n for m in NMOS for n in m[1:4]} | {n for r in RES[:3] for n in r[1:3]})
+upper = sorted({n for m in PMOS for n in m[1:4]} | {n for r in RES[3:] for n in r[1:3]})
+joined = sorted((set(lower) & set(upper)) | {"r", "gl", "repl"})
+y_track = {("n", net): Y_CH + 0.6 * i for i, net in enumerate(lower)}
+Y_CH_UP = Y_CH + 0.6 * len(lower) + 0.6
+y_track.update({("p", net): Y_CH_UP + 0.6 * i for i, net in enumerate(upper)})
+Y_P = Y_CH_UP + 0.6 * len(upper) + 1.6 + 10.0    # top of the PMOS actives
+X_BUF = X_JOIN + 0.6 * len(joined) + 1.5
+
+# NMOS row with its substrate strip
+x = X_BUF
+for name, d, gate, s, body, w, l, ng in NMOS:
+    x = place_mos("nmosHV", x, Y_N, w / ng, l, ng, d, gate, s, body, True, Y_N - 1.0) + 1.2
+tap(X_BUF - 0.5, Y_N - 2.0, x, Y_N - 1.0, True)
+for name, a, b, kind, w, length, bends in RES[:3]:
+    x = place_res(x + 0.8, Y_N + 10.4, kind, a, b, w, length, bends, "n") + 1.2
+x_end = x
+
+# PMOS row: one n-well on vbuf, then the input pair in a well each (body on its source)
+x, wells = X_BUF, []
+for name, d, gate, s, body, w, l, ng in PMOS:
+    if wells and wells[-1][0] != body:
+        x += 3.0
+    if not wells or wells[-1][0] != body:
+        wells.append([body, x, x])
+    x = place_mos("pmosHV", x, Y_P - w / ng, w / ng, l, ng, d, gate, s, body, False, Y_P + 1.0)
+    wells[-1][2] = x
+    x += 1.2
+for body, x1, x2 in wells:
+    rect("NWell", x1 - 0.62, Y_P - 10.0 - 1.2, x2 + 0.62, Y_P + 2.4)
+    tap(x1, Y_P + 1.0, x2, Y_P + 2.0, False)
+for name, a, b, kind, w, length, bends in RES[3:]:
+    x = place_res(x + 2.5, Y_P - 9.9, kind, a, b, w, length, bends, "p")
+x_end = max(x_end, x)
+
+# stubs and tracks
+spans = {}
+for row in ("n", "p"):
+    for net, tx, ty in terminals[row]:
+        yt = y_track[(row, net)]
+        if row == "n":
+            rect("Metal3", tx - 0.1, ty, tx + 0.1, yt + 0.3)
+        else:
+            rect("Metal3", tx - 0.1, yt, tx + 0.1, ty)
+        cuts("Via2", tx - 0.095, yt + 0.055, tx + 0.095, yt + 0.245)
+        lo_, hi_ = spans.get((row, net), (tx, tx))
+        spans[(row, net)] = (min(lo_, tx), max(hi_, tx))
+
+# junction columns at the channel's left end; Metal4 lines from the power array land here
+line_y = {"r": (A_HI + 1.0, A_HI + 1.8), "repl": (A_LO + 3.4, A_LO + 4.0), "gl": (gb[0] - 0.08, gb[1] + 0.08)}
+for i, net in enumerate(joined):
+    jx = X_JOIN + 0.6 * i + 0.15
+    ys = []
+    for row in ("n", "p"):
+        if (row, net) in spans:
+            yt = y_track[(row, net)]
+            spans[(row, net)] = (jx, spans[(row, net)][1])
+            cuts("Via2", jx - 0.095, yt + 0.055, jx + 0.095, yt + 0.245)
+            ys += [yt, yt + 0.3]
+    if net in line_y:
+        y1, y2 = line_y[net]
+        rect("Metal4", X_RIGHT, y1, jx + 0.15, y2)
+        cuts("Via3", jx - 0.095, y1 + 0.1, jx + 0.095, y2 - 0.1)
+        ys += [y1, y2]
+    rect("Metal3", jx - 0.15, min(ys), jx + 0.15, max(ys))
+spans[("n", "vss")] = (X_VSS[0], spans[("n", "vss")][1])
+for (row, net), (x1, x2) in spans.items():
+    rect("Metal2", x1 - 0.3, y_track[(row, net)], x2 + 0.3, y_track[(row, net)] + 0.3)
+
+#---- ports ---------------------------------------------------------------------
+Y_GH = (A_HI + WF_HI + 0.04, A_HI + WF_HI + 0.58)
+label("Metal3", X_LEFT, Y_OUT[0], X_LEFT + 4.0, Y_OUT[1], "out")
+label("Metal3", X_LEFT, Y_PVDD[0], X_LEFT + 4.0, Y_PVDD[1], "pvdd")
+label("Metal3", xa, Y_PVSS[0], xa + 4.0, Y_PVSS[1], "pvss")
+label("Metal4", X_RIGHT - 4.0, Y_GH[0], X_RIGHT, Y_GH[1], "gh")
+label("Metal4", X_RIGHT - 4.0, A_HI + 6.5, X_RIGHT, A_HI + 7.3, "rep")
+label("Metal4", X_LEFT, A_HI + 1.0, X_LEFT + 4.0, A_HI + 1.8, "r")
+label("Metal4", x_lo_end + 8.0, A_LO + 4.6, x_lo_end + 12.0, A_LO + 5.2, "isns")
+for net in ("fb", "ib", "hiz", "vbuf"):
+    row = "p" if ("p", net) in spans else "n"
+    x1 = spans[(row, net)][0]
+    label("Metal2", x1 - 0.3, y_track[(row, net)], x1 + 0.9, y_track[(row, net)] + 0.3, net)
