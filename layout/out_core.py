@@ -557,3 +557,31 @@ for net in ("fb", "ib", "hiz", "vbuf"):
     row = "p" if ("p", net) in spans else "n"
     x1 = spans[(row, net)][0]
     label("Metal2", x1 - 0.3, y_track[(row, net)], x1 + 0.9, y_track[(row, net)] + 0.3, net)
+
+#---- strap resistance of the 40 mA paths --------------------------------------------
+# Columns in parallel, then Metal3 teeth in parallel. The pin strips are met by the level
+# above along their length, so they add nothing here.
+def parallel(values):
+    return 1.0 / sum(1.0 / v for v in values)
+
+
+def teeth_ohm(teeth):
+    return parallel([RHO["Metal3"] * length / width for width, length in teeth])
+
+
+paths = [
+    ("pvdd pin to mhi's drains", parallel(straps["pvdd"]) + teeth_ohm(straps["pvdd_teeth"])),
+    ("mhi's sources to the out pin", parallel(straps["out_hi"]) + teeth_ohm(straps["out_hi_teeth"])),
+    ("mlo's drains to the out pin", parallel(straps["out_lo"]) + teeth_ohm(straps["out_lo_teeth"])),
+    ("mlo's sources to the pvss pin", parallel(straps["pvss"]) + teeth_ohm(straps["pvss_teeth"])),
+]
+for name, ohm in paths:
+    print(f"strap  {name:32s} {ohm * 1000:6.1f} mOhm")
+print(f"strap  {'sourcing path in all':32s} {(paths[0][1] + paths[1][1]) * 1000:6.1f} mOhm")
+print(f"strap  {'sinking path in all':32s} {(paths[2][1] + paths[3][1]) * 1000:6.1f} mOhm")
+
+box = top.dbbox()
+print(f"area   {box.width():.1f} x {box.height():.1f} um = {box.width() * box.height() / 1e6:.4f} mm^2")
+gds = os.environ.get("OUT_CORE_GDS", "build/gds/out_core.gds")
+os.makedirs(os.path.dirname(gds), exist_ok=True)
+ly.write(gds)
