@@ -33,6 +33,9 @@ NMOS = [
     ("Mno",  "gl",   "da",   "vss",  "vss",  40, 4,    4),
 ]
 # name    a      b      kind     w    l     bends (folds keep each leg near 10 um)
+# Each leg is sized so that Magic's length (legs plus ps + 2 w a bend) equals l, which LVS
+# compares. The kit's model counts a bend as ps + 1.08 w, so the extracted resistors simulate
+# 6-7 % under the schematic's straight ones.
 RES = [
     ("Rsa",  "tail", "sa",  "rppd",  1,   45,  3),
     ("Rsb",  "tail", "sb",  "rppd",  1,   45,  3),
