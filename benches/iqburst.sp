@@ -2,10 +2,11 @@
 *-------------------------------------------------------------------------------
 * iqburst.sp  quiescent current after a burst ending in either half
 *-------------------------------------------------------------------------------
-* A bench current load, with no coil, so that zero load current is exact once
-* the burst ends: 2.5 cycles of 40 mA at 100 kHz from 5 us to 30 us, whose last
-* half sources (end = 1) or sinks (end = -1). The loop's state is then read
-* through Iq, 60-80 us after the burst (design review D1).
+* A bench current load beside the coil, whose far end is servoed to out's DC as
+* in iq, so that zero load current is exact once the burst ends: 2.5 cycles of
+* 40 mA at 100 kHz from 5 us to 30 us, whose last half sources (end = 1) or
+* sinks (end = -1). The loop's state is then read through Iq, 60-80 us after
+* the burst (design review D1).
 .param end=1
 .param last={end}
 .include ../spice/pommel.spice
@@ -17,6 +18,11 @@ Vin    sin   0 {vdd/2}
 Rin    sin   inp 1k
 Xdut   inp out out itest iref csn sclk sdi rst_n vdd vbuf vddl 0 pvdd pvss pommel
 Vitst  itest 0 0.9
+Lcoil  out   coil 10u
+Rcoil  coil  far 10
+Esrv   far   0 outlp 0 1
+Rlp    out   outlp 10k
+Clp    outlp 0 100p
 Vaload out   ld 0
 * the second sine starts 2.5 cycles later in opposite phase, so the sum stops at 30 us
 Iload  ld    0 sin(0 {40m*last} 100k 5u)

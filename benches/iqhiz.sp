@@ -2,9 +2,10 @@
 *-------------------------------------------------------------------------------
 * iqhiz.sp  quiescent current before hiz and after its exit
 *-------------------------------------------------------------------------------
-* The register writes hiz at 10 us and clears it at 40 us. No load, so the
-* totem-pole current is I(pvdd) exactly. The cross-current loop must come back
-* with the correction it had learned (design review D2).
+* The register writes hiz at 10 us and clears it at 40 us. The coil's far end is
+* servoed to out's DC as in iq, so the totem-pole current is I(pvdd). The
+* cross-current loop must come back with the correction it had learned (design
+* review D2).
 .include ../spice/pommel.spice
 .include supplies.inc
 .include frames_iqhiz.inc
@@ -14,7 +15,11 @@ Vin    sin   0 {vdd/2}
 Rin    sin   inp 1k
 Xdut   inp out out itest iref csn sclk sdi rst_n vdd vbuf vddl 0 pvdd pvss pommel
 Vitst  itest 0 0.9
-Cload  out   0 100p
+Lcoil  out   coil 10u
+Rcoil  coil  far 10
+Esrv   far   0 outlp 0 1
+Rlp    out   outlp 10k
+Clp    outlp 0 100p
 .option method=gear reltol=1e-4
 .control
 save i(vapd) i(vaps) v(out)

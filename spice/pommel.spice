@@ -1,18 +1,10 @@
-* pommel: the whole pommel-drive driver (top level; not a leaf cell, so it is never listed in signoff).
-* Class-AB coil driver: core_amp sets V'0 on r; buf_hi (mhi's floating buffer) and out_core (the
-* totem pole with buf_lo) follow r to out; xsense closes the cross-current loop on buf_hi's node K;
-* bias feeds every block from iref and holds both gates at vss until the supplies are good; the
-* register (d_cosim, Icarus) sets hiz and test through two level shifters.
-* Ports: inp inn out itest iref csn sclk sdi rst_n vdd vbuf vddl vss pvdd pvss
-*   pvdd feeds mhi's drain only and pvss takes mlo, mlor and msns only (design review R9).
-* Estimated, until out_core is drawn: each 40 mA path's metal is 1 Ohm (0.5 Ohm a segment:
-* pvdd-drain, source/drain-out, source-pvss; design review R8), and wire loads on the top nets.
-* pommel_open has the same circuit with three loops brought out, for the benches that open one:
-*   oi  the totem pole's output node (out is oi through the out strap's metal);
-*   fbh buf_hi's sense of out, fbl buf_lo's sense of out (the local loops, design review R15);
-*   xks xsense's output into node K, xkb buf_hi's node-K input (the cross-current loop);
-*   hiz_l test_l the register's two outputs (vddl logic), so that a bench of pommel_open holds them
-*   low (the reset state) without the co-simulation.
+*-------------------------------------------------------------------------------
+* pommel.spice  pommel-drive top level
+*-------------------------------------------------------------------------------
+* Never listed as a cell: every deck includes it. pommel_open is the same
+* circuit with three loops brought out for the benches that open one (oi the
+* totem pole's midpoint, fbh and fbl the buffers' senses of out, xks and xkb the
+* two sides of node K), and with the register's outputs as ports.
 .subckt pommel_open inp inn out itest iref vdd vbuf vddl vss pvdd pvss oi fbh fbl xks xkb hiz_l test_l
 Xcore  inp inn r ib_core hold vbuf vss core_amp
 Xhi    r fbh rep gh xkb ib_hi hold vbuf vss buf_hi
@@ -21,22 +13,28 @@ Xxs    isns oi xks itest test_h ib_x hold good vbuf vss xsense
 Xbias  iref hiz_h ib_core ib_hi ib_lo ib_x hold good vdd vbuf vss bias
 Xlshz  hiz_l hiz_h hiz_hb vddl vbuf vss lvlshift
 Xlsts  test_l test_h test_hb vddl vbuf vss lvlshift
-* estimated metal of the 40 mA paths (kit's Rparasitic, follows the corner)
-XRpd   pvdd pvd Rparasitic r=0.5                         ; pvdd pin to mhi's drains
-XRout  oi   out Rparasitic r=0.5                          ; the totem pole's midpoint to the out pin
-XRps   pvs  pvss Rparasitic r=0.5                        ; mlo's sources to the pvss pin
-* estimated wire loads (kit's cparasitic) on the nets between blocks
-XCw1   r    vss cparasitic c=100f                         ; r runs to both buffers and mhir: ~0.5 mm
-XCw2   rep  vss cparasitic c=50f                          ; buf_hi to mhir in the core
-XCw3   gh   vss cparasitic c=150f                         ; buf_hi to mhi's 200 gate fingers
-XCw4   xkb  vss cparasitic c=50f                          ; xsense to buf_hi
-XCw5   isns vss cparasitic c=100f                        ; msns's drain in the core to xsense
-XCw6   oi   vss cparasitic c=300f                         ; the output strap across the power array
+
+*---- metal of the 40 mA paths -------------------------------------------------
+* Capacitance-only extraction drops the straps' resistance (design review R8),
+* so it is put back here from the strap figures that layout/out_core.py prints
+* (make layout on this revision, the kit's worst-case sheet and via values).
+* One out strap stands for both devices: mlo's drain strap, the larger.
+XRpd   pvdd pvd  Rparasitic r=0.072                      ; pvdd pin to mhi's drains
+XRout  oi   out  Rparasitic r=0.197                      ; mlo's drains to the out pin (mhi's sources: 0.069)
+XRps   pvs  pvss Rparasitic r=0.184                      ; mlo's sources to the pvss pin
+
+*---- estimated wire loads between blocks --------------------------------------
+* Nets inside out_core come from its extraction; these are the routes outside it.
+XCw1   r    vss cparasitic c=100f                        ; r to both buffers and mhir, ~0.5 mm
+XCw2   rep  vss cparasitic c=50f                         ; buf_hi to the core's edge
+XCw4   xkb  vss cparasitic c=50f                         ; xsense to buf_hi
+XCw5   isns vss cparasitic c=100f                        ; the core's edge to xsense
 XCw7   hold vss cparasitic c=100f                        ; bias to four blocks
-XCw8   inn  vss cparasitic c=50f                          ; the feedback input to core_amp
+XCw8   inn  vss cparasitic c=50f                         ; feedback input to core_amp
+XCw9   gh   vss cparasitic c=50f                         ; buf_hi to the core's edge
 .ends pommel_open
 
-* The driver as a user instantiates it: every loop closed.
+*---- the driver as a user instantiates it -------------------------------------
 .subckt pommel inp inn out itest iref csn sclk sdi rst_n vdd vbuf vddl vss pvdd pvss
 Xo     inp inn out itest iref vdd vbuf vddl vss pvdd pvss oi oi oi xk xk hiz_l test_l pommel_open
 .include reg_cosim.spice

@@ -1,0 +1,74 @@
+# ------------------------------------------------------------------------------
+# test_spread.py  tests of the open-loop spread tool
+# ------------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import spread  # noqa: E402
+
+CELLS = (ROOT / "tests" / "cases" / "spread_cells.spice").read_text()
+
+
+def device(netlist, name):
+    return next(line for line in netlist.split("\n") if line.startswith(name + " "))
+
+
+def test_mask_keeps_one_block():
+    masked = spread.mask(CELLS, "amp")
+    assert "mm_ok" not in device(masked, "XM1")
+    assert "mm_ok" not in device(masked, "XR1")
+    assert device(masked, "XM2").endswith("mm_ok=0")
+
+
+def test_mask_other_block_and_comment():
+    masked = spread.mask(CELLS, "bias")
+    assert device(masked, "XM1").endswith("mm_ok=0")
+    assert device(masked, "XR1") == "XR1 out vdd vss rhigh w=1u l=10u b=0 mm_ok=0 ; load"
+    assert "mm_ok" not in device(masked, "XC1")
+    assert "mm_ok" not in device(masked, "XM2")
+
+
+def test_mask_unknown_block_fails():
+    with pytest.raises(ValueError):
+        spread.mask(CELLS, "nokit_block")
+
+
+def test_subckts():
+    assert spread.subckts(CELLS) == ["amp", "bias"]
+
+
+def test_figure_known_and_missing():
+    assert spread.figure("x\niq_ma = 4.9000000000e-01\n") == pytest.approx(0.49)
+    with pytest.raises(ValueError):
+        spread.figure("iq_a = 4.9e-04\n")
+    with pytest.raises(ValueError):
+        spread.figure("iq_ma = nan\n")
+    with pytest.raises(ValueError):
+        spread.figure("iq_ma = -0.1\n")
+
+
+def test_stats_known_answer():
+    s = spread.stats([0.2, 0.4, 0.6, 0.8])
+    assert s["mean"] == pytest.approx(0.5)
+    assert s["sigma"] == pytest.approx(math.sqrt(0.2 / 3))
+    assert s["hi"] == pytest.approx(0.5 + 3 * math.sqrt(0.2 / 3))
+    assert s["lo"] == pytest.approx(0.5 - 3 * math.sqrt(0.2 / 3))
+    lognormal = spread.stats([math.exp(-0.3), 1.0, math.exp(0.3)])
+    assert lognormal["log_sigma"] == pytest.approx(0.3)
+
+
+def test_stats_needs_two():
+    with pytest.raises(ValueError):
+        spread.stats([0.45])
+
+
+def test_largest_in_both_orders():
+    assert spread.largest({"buf_hi": 0.05, "out_core": 0.21}) == "out_core"
+    assert spread.largest({"out_core": 0.21, "buf_hi": 0.05}) == "out_core"
+    with pytest.raises(ValueError):
+        spread.largest({})
