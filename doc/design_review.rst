@@ -1,0 +1,151 @@
+..
+   ----------------------------------------------------------------------------
+   design_review.rst  review findings and the runs that cover them
+   ----------------------------------------------------------------------------
+
+pommel-drive design review
+==========================
+
+1. Scope
+--------
+
+The plan was reviewed before design by three readers, each hunting one kind of
+failure (ordinary operation, limits and mode changes, budgets). A second reading
+added S1 and S2, and a review of the cross-current loop at large signal added
+D1 to D5. Every finding is owed a bench, a row or a test. Status is that of the
+sign-off run named in the README (``signoff run signoff/pommel.toml``), on the
+schematic blocks with the extracted out_core unless the row says otherwise.
+
+2. Findings
+-----------
+
+The table below gives each failing case with its severity, the fix or the reason
+for none, and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, status
+   * - R1
+     - A coil tied to mid-rail carries offset current in iq and testpin
+     - major
+     - the coil's far end is servoed to out's DC
+     - iq and testpin print ``icoil_ua``; row ``iq_coil_residual``; met
+   * - R2
+     - mhi too small at the skewed corner with its body at vss
+     - major
+     - mhi is 2 mm in isolated p-wells, sized at ss_skew
+     - headroom at ss_skew; ``make sweep`` at the skewed pair cold
+   * - R3
+     - Nothing clamps out when hiz or a lost supply cuts 40 mA
+     - major
+     - gates ramp down through resistors in hiz; guard rings round the power
+       array in the drawn core
+     - rows ``hiz_over``, ``hiz_under``; supply cut at a peak in ``make sweep``
+   * - R4
+     - Gate and device stress above the kit's 3.0 V card limits
+     - major
+     - power-gate Vgs held by design; a clamp on mlo's gate
+     - rows ``stress_gate_*``; every hv device's stress is not printed yet
+       (pending ``stress_all``)
+   * - R5
+     - hiz winds up the core and node K; exit shoot-through; leakage
+     - major
+     - core_amp follows inp in hiz; the loop's average is held through hiz
+     - rows ``hiz_leakage``, ``hiz_exit_shoot_through``, ``iq_after_hiz``
+   * - R6
+     - No bench of power-up, power-down or a missing supply
+     - major
+     - supply-good hold of both gates; the loop's average precharged until
+       good; level shifters come up in reset
+     - rows ``startup``, ``startup_shoot_through``, ``absent_shoot_through``
+   * - R7
+     - A coil in headroom makes the row fail on the bench
+     - minor
+     - no coil, a 40 mA bench load, drops read at the pins
+     - headroom prints ``load_ma``
+   * - R8
+     - Capacitance-only extraction loses the 40 mA path's metal
+     - major
+     - the layout script prints each strap's resistance; the top carries it
+     - ``make layout`` (0.14 ohm sourcing, 0.38 ohm sinking)
+   * - R9
+     - A shared vss mixes currents into the device currents
+     - minor
+     - pvdd carries mhi's drain only, pvss mlo, mlor and msns only
+     - every bench reads I(pvdd) and I(pvss)
+   * - R10
+     - The sense current winds node K up over the sink half
+     - serious
+     - sense current clipped at 2 Ix and averaged over the cycle
+     - drive prints the crossing currents; ``xloop`` prints T
+   * - R11
+     - Sense device too small for the stretch window
+     - minor
+     - msns is mlo/20, Ix 22.5 uA
+     - rows ``iq_mismatch``, ``iq_mismatch_tight``
+   * - R12
+     - Offset budget of the input pair and sinks
+     - major
+     - pair and sink areas sized for 3 mV at 3 sigma
+     - row ``offset``, 30 seeds
+   * - R13
+     - An NMOS follower cannot lift mhi's gate high enough
+     - major
+     - buf_hi's output source is an hv PMOS mirror
+     - headroom prints ``gh_max_v``
+   * - R14
+     - Gate slew against core slew; supply budget
+     - minor
+     - none yet: the core still slews faster than a third of the gate
+     - shoot prints both slews; row ``supply_current``; pending ``slew_ratio``
+   * - R15
+     - A ringing local loop still shows a good margin at inn
+     - major
+     - each buffer's loop is opened at its sense of out
+     - rows ``local_pm_hi``, ``local_pm_lo``; overshoot pending
+       (``local_overshoot``)
+   * - S1
+     - start passes a driver that never starts
+     - major
+     - start asks for +20 mA then -20 mA and checks that each is held
+     - row ``startup``
+   * - S2
+     - A signed THD error passes a model that reads far too low
+     - major
+     - the model bench prints the absolute relative error
+     - pending with the model (``model_bench``)
+   * - D1
+     - A hold keyed to the sense current latches Iq low after a source half
+     - serious
+     - no hold keyed to the sense current; the average runs through every
+       half cycle
+     - row ``iq_after_burst`` (bursts ending in either half)
+   * - D2
+     - A window tied to nominal Ix never acquires a low part; hiz exit runs a
+       high part uncorrected
+     - serious
+     - the loop stays closed whatever Iq is; the average is held in hiz and
+       precharged only at power-up
+     - rows ``iq_after_hiz``, ``iq_mismatch``
+   * - D3
+     - A clip centred on nominal lets the state step by twice its bound
+     - serious
+     - the clip is on the sense current (0 to 2 Ix) before the average; the
+       authority (2.2 uA) is sized from the open-loop spread
+     - ``make spread`` (doc/spread.md); row ``shoot_after_load``
+   * - D4
+     - A loop that trains only at crossings drifts under continuous drive
+     - major
+     - the average is taken over the whole cycle
+     - ``make record``: 5 ms of drive (doc/record.md)
+   * - D5
+     - +-1.5 uA at K already puts the crossing over budget at 0.6 mA of Iq
+     - major
+     - the rule is held on the crossing current itself
+     - drive and shoot print the crossings and K; row ``shoot_mismatch``

@@ -104,13 +104,13 @@ from the schematic (transistor-level netlists of spice/, the kit's models), in t
 - pommel_reg: a csn-driven clear of the clock counter left it unknown in Icarus when csn was high
   at t = 0, and Yosys refuses two asynchronous loads on one flop (two toggling flags, one per clock).
 
-## Shoot-through in the square-wave bench (open; attempts recorded)
-- What: the shoot row misses at every corner: the smaller device peaks at 5.1-14.7 mA (schematic,
-  first sign-off run of this revision), and drive shows both devices at 5.3 mA at the source-to-sink
-  zero crossing (tt).
-- Cause (analysis): over the source half mlo is off, so the sense current is zero and node K gets the
-  whole +Ix/2 (0.22 V on mhi's gate through the 20 kOhm summer). The loop's 100 kHz pole carries that
-  offset into the next crossing, where mhi still conducts while mlo takes over.
+## Shoot-through in the square-wave bench
+- What: the shoot row missed at every corner: the smaller device peaked at 5.1-14.7 mA (schematic,
+  first sign-off run), and drive showed both devices at 5.3 mA at the source-to-sink zero crossing
+  (tt).
+- Cause: over the source half mlo is off, so the sense current is zero and node K got the whole
+  +Ix/2 (0.22 V on mhi's gate through the 20 kOhm summer). The loop's 100 kHz pole carried that
+  offset into the next crossing, where mhi still conducted while mlo took over.
 - Attempt 1: balance current min(Ix/2, Isns) instead of Ix/2, from an NMOS copy of Isns in series
   with an Ix/2 sink. Shoot fell to 0.44 mA at tt, but the copy's source sat on the sink's drain, so
   the copy read low: Iq fell to 0.25 mA and the more conducting device to 0.073 mA (a dead band).
@@ -118,8 +118,31 @@ from the schematic (transistor-level netlists of spice/, the kit's models), in t
 - Attempt 2: the limiter moved above the copy (gate at Vgs(Ix/2) + 0.25 V). Its limit was soft and
   above the sense clamp's half, so the balance current beat the sense current once Isns clamped:
   Iq ran away to 7.2 mA (iq, tt). Not kept.
-- Next: a balance current that falls with Isns by an exact min (current steering), or a loop fast
-  enough (inside buf_lo's pole-split loop, as in the reference) that K follows the crossing.
+- Fix: the loop's error is now a cycle average taken in current. The sense current, clipped to
+  0..2*Ix at the sense diode's common source, flows into a resistor (so the voltage is linear in
+  current), passes a 14 MOhm / 9.5 pF low-pass (about 140 us), and a small OTA compares it with Ix
+  on a matched resistor. Its 2.2 uA tail bounds the authority at K. A symmetric excitation then
+  averages back to Ix, so neither half winds K up: shoot reads 0.59-0.89 mA at the five corners
+  (schematic), drive's crossings 0.43-0.63 mA, with K within +-1.6 uA of its quiescent value.
+  The filter is precharged to Ix until the supplies are good and held in hiz, so power-up and hiz
+  exit start from a known state (startup 0.07 mA, hiz exit 0.64-0.77 mA).
+
+## Authority of the averaging loop after a DC load
+- What: with a 3 uA OTA tail, the square wave that followed a 40 mA DC source load peaked at
+  2.25 mA at its first crossing (ss_cold), over the 2 mA budget.
+- Cause: a DC load drives the average to a clip, so the OTA sits at its full authority until the
+  average recovers (milliseconds); the first crossings see that whole offset on mhi's gate.
+- Fix: the tail went to 2.2 uA with a wider pair, which keeps the loop gain (T ~ 3) and still covers
+  the open-loop spread (make spread).
+
+## Benches of the averaging loop
+- What: a behavioural current load written as a B source with a parameter in its expression stopped
+  ngspice ("internal check of parse tree failed"); a hiz bench with the coil replaced by 100 pF hung
+  in the transient fallback of its operating point for over ten minutes.
+- Cause: ngspice does not substitute a .param inside a B source's expression there; with out held by
+  100 pF alone, the fallback's start found no settled point.
+- Fix: the burst is two SIN sources, the second in opposite phase from the burst's end; the iqhiz and
+  iqburst benches keep the coil with the iq bench's servo on its far end.
 
 ## Where the circuit changed the plan
 - Replicas: mhir is mhi/22.2 at I1 = 20 uA and mlor mlo/50 at 9 uA, not 1/100 at 4.5 uA: each
