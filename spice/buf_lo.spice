@@ -20,7 +20,9 @@ XMpt  tail ib   vbuf vbuf sg13_hv_pmos w=50u l=2u ng=5      ; tail 50 uA (5x): o
 XMpi  repl ib   vbuf vbuf sg13_hv_pmos w=9u l=2u ng=1       ; I1 = 9 uA into the replica mlor
 
 *---- input pair ---------------------------------------------------------------
-* Gm ~110 uS with the 2x mirrors (14/128 kOhm, tt)
+* Gm ~120 uS with the 2x mirrors. The summer is rppd like the degeneration, so that Av holds at
+* 10-14 over corners and temperature: an rhigh summer gave 8.5 to 20, too little at ss, res bcs,
+* 125 C for the sink headroom and too much at ss_cold for the crossings.
 XMa   da   out  sa   sa   sg13_hv_pmos w=20u l=1u ng=2      ; out: its side sinks at gl, Vov ~0.25 V at 25 uA
 XMb   db   r    sb   sb   sg13_hv_pmos w=20u l=1u ng=2      ; r: its side sources at gl
 XRsa  tail sa   vss rppd w=1u l=31u b=0                     ; 31 sq x 260 Ohm = 8.1 kOhm degeneration
@@ -47,7 +49,7 @@ XMphs pd   hizb vbuf vbuf sg13_hv_pmos w=2u l=0.4u ng=1     ; in hiz: output sou
 XMcl  pc   vcn  gl   gl   sg13_hv_pmos w=100u l=0.4u ng=10  ; wide, weak inversion: sharp knee at 2.4-2.7 V (3.0 V ss, -40 C)
 
 *---- summer -------------------------------------------------------------------
-XRsum gl   sm   vss rhigh w=1u l=94u b=0                    ; 94 sq x 1360 Ohm ~ 128 kOhm: Av = Gm*Rsum ~ 14 (12 ss_hot)
+XRsum gl   sm   vss rppd w=1u l=420u b=0                    ; 420 sq x 260 Ohm = 109 kOhm: Av = Gm*Rsum ~ 13
 XMsn  sm   hizb repl vss  sg13_hv_nmos w=10u l=0.45u ng=2   ; summer switch, on but in hiz (~1 kOhm)
 XMsp  sm   hiz  repl vbuf sg13_hv_pmos w=20u l=0.4u ng=4    ; its PMOS half, for gates above vbuf - 1 V
 
