@@ -46,7 +46,7 @@ XMphs pd   hizb vbuf vbuf sg13_hv_pmos w=2u l=0.4u ng=1     ; in hiz: output sou
 * Holds mlo's Vgs under the kit's 3.0 V card limit (design review R4): above vcn + Vsg the clamp
 * takes XMnbc's current, so XMpo stops sourcing. Its drain goes to pc, not vss, so that it can
 * not discharge gl in hiz, when vcn collapses.
-XMcl  pc   vcn  gl   gl   sg13_hv_pmos w=100u l=0.4u ng=10  ; wide, weak inversion: sharp knee at 2.4-2.7 V (3.0 V ss, -40 C)
+XMcl  pc   vcn  gl   gl   sg13_hv_pmos w=100u l=0.4u ng=10  ; wide, weak inversion: gl stops at 2.3-2.7 V (3.0 V at ss, -40 C)
 
 *---- summer -------------------------------------------------------------------
 XRsum gl   sm   vss rppd w=1u l=420u b=0                    ; 420 sq x 260 Ohm = 109 kOhm: Av = Gm*Rsum ~ 13
