@@ -7,40 +7,44 @@ import klayout.db as db
 #---- buf_lo devices (sizes of spice/buf_lo.spice) -----------------------------
 # name    d      g      s      b      w    l     ng
 PMOS = [
-    ("Mi1",  "hizb", "hiz",  "vbuf", "vbuf", 2,  0.4, 1),
-    ("Mphs", "pd",   "hizb", "vbuf", "vbuf", 2,  0.4, 1),
-    ("Mhs",  "ib",   "hizb", "vbuf", "vbuf", 2,  0.4, 1),
-    ("Msp",  "sm",   "hiz",  "repl", "vbuf", 20, 0.4, 4),
-    ("Mp0",  "ib",   "ib",   "vbuf", "vbuf", 10, 2,   1),
-    ("Mpb2", "vcn",  "ib",   "vbuf", "vbuf", 10, 2,   1),
-    ("Mpi",  "repl", "ib",   "vbuf", "vbuf", 9,  2,   1),
-    ("Mpt",  "tail", "ib",   "vbuf", "vbuf", 50, 2,   5),
-    ("Mpd",  "pd",   "pd",   "vbuf", "vbuf", 40, 4,   4),
-    ("Mpo",  "gl",   "pd",   "vbuf", "vbuf", 80, 4,   8),
-    ("Ma",   "da",   "fb",   "sa",   "sa",   20, 1,   2),
-    ("Mb",   "db",   "r",    "sb",   "sb",   20, 1,   2),
+    ("Mi1",  "hizb", "hiz",  "vbuf", "vbuf", 2,   0.4, 1),
+    ("Mphs", "pd",   "hizb", "vbuf", "vbuf", 2,   0.4, 1),
+    ("Mhs",  "ib",   "hizb", "vbuf", "vbuf", 2,   0.4, 1),
+    ("Msp",  "sm",   "hiz",  "repl", "vbuf", 20,  0.4, 4),
+    ("Mp0",  "ib",   "ib",   "vbuf", "vbuf", 10,  2,   1),
+    ("Mpb2", "vcn",  "ib",   "vbuf", "vbuf", 10,  2,   1),
+    ("Mpi",  "repl", "ib",   "vbuf", "vbuf", 9,   2,   1),
+    ("Mpt",  "tail", "ib",   "vbuf", "vbuf", 50,  2,   5),
+    ("Mpd",  "pd",   "pd",   "vbuf", "vbuf", 40,  4,   4),
+    ("Mpo",  "gl",   "pd",   "vbuf", "vbuf", 80,  4,   8),
+    ("Ma",   "da",   "fb",   "sa",   "sa",   20,  1,   2),
+    ("Mb",   "db",   "r",    "sb",   "sb",   20,  1,   2),
+    ("Mcl",  "pc",   "vcn",  "gl",   "gl",   100, 0.4, 10),
 ]
 NMOS = [
-    ("Mi2",  "hizb", "hiz",  "vss",  "vss",  1,  0.45, 1),
-    ("Mhd",  "hz1",  "hiz",  "vss",  "vss",  1,  0.45, 1),
-    ("Msn",  "sm",   "hizb", "repl", "vss",  10, 0.45, 2),
-    ("Mcb2", "cb1",  "cb1",  "vss",  "vss",  10, 2,    1),
-    ("Mcb1", "vcn",  "vcn",  "cb1",  "vss",  10, 2,    1),
-    ("Mnbc", "pd",   "vcn",  "pc",   "vss",  10, 1,    1),
-    ("Mnb2", "pc",   "db",   "vss",  "vss",  20, 4,    2),
-    ("Mna",  "da",   "da",   "vss",  "vss",  20, 4,    2),
-    ("Mnb",  "db",   "db",   "vss",  "vss",  20, 4,    2),
-    ("Mno",  "gl",   "da",   "vss",  "vss",  40, 4,    4),
+    ("Mi2",  "hizb", "hiz",  "vss",  "vss",  1,   0.45, 1),
+    ("Mhd",  "hz1",  "hiz",  "vss",  "vss",  1,   0.45, 1),
+    ("Mhda", "da",   "hiz",  "vss",  "vss",  1,   0.45, 1),
+    ("Msn",  "sm",   "hizb", "repl", "vss",  10,  0.45, 2),
+    ("Mcb2", "cb1",  "cb1",  "vss",  "vss",  6,   3,    1),
+    ("Mcb1", "vcn",  "vcn",  "cb1",  "vss",  6,   3,    1),
+    ("Mnbc", "pd",   "vcn",  "pc",   "vss",  3,   2,    1),
 ]
-# name    a      b      kind     w    l     bends (folds keep each leg near 10 um)
+# The mirrors share one strip of 10/4 um pairs on a common source (vss), a dummy at each end.
+# Each half is symmetric about its own centre, so every device has its centroid mid-strip.
+MIRROR = {"O": ("Mno", "gl", "da"), "A": ("Mna", "da", "da"),
+          "B": ("Mnb", "db", "db"), "C": ("Mnb2", "pc", "db")}
+MIRROR_HALF = "OABOCCOBAO"
+MIRROR_WF, MIRROR_L = 10.0, 4.0
+# name    a      b      kind     w    l     bends  row (folds keep each leg near 10 um)
 # Each leg is sized so that Magic's length (legs plus ps + 2 w a bend) equals l, which LVS
 # compares. The kit's model counts a bend as ps + 1.08 w, so the extracted resistors simulate
-# 6-7 % under the schematic's straight ones.
+# 4-9 % under the schematic's straight ones; Rsum and the degeneration lose about alike.
 RES = [
-    ("Rsa",  "tail", "sa",  "rppd",  1,   45,  3),
-    ("Rsb",  "tail", "sb",  "rppd",  1,   45,  3),
-    ("Rsum", "gl",   "sm",  "rhigh", 1,   72,  5),
-    ("Rhd",  "gl",   "hz1", "rhigh", 0.5, 515, 47),
+    ("Rsa",  "tail", "sa",  "rppd",  1,   31,  3,  "n"),
+    ("Rsb",  "tail", "sb",  "rppd",  1,   31,  3,  "n"),
+    ("Rsum", "gl",   "sm",  "rppd",  1,   420, 35, "p"),
+    ("Rhd",  "gl",   "hz1", "rhigh", 0.5, 515, 47, "p"),
 ]
 
 #---- power devices (spice/out_core.spice) -------------------------------------
@@ -461,6 +465,30 @@ def place_mos(kind, x, y0, wf, l, ng, d, gate, s, body, bar_up, tie_y):
     return x + 0.3 + ng * (0.38 + l) + GATE_EXT
 
 
+def place_mirror(x, y0, tie_y):
+    units = MIRROR_HALF + MIRROR_HALF[::-1]
+    cols, gates = ["vss", "vss"], ["vss"]
+    for u in units:
+        cols += [MIRROR[u][1], "vss"]
+        gates += [MIRROR[u][2]] * 2
+    cols.append("vss")
+    gates.append("vss")
+    colx, bars = strip("nmosHV", x, y0, MIRROR_WF, MIRROR_L, cols, gates)
+    pad = (y0 + MIRROR_WF - 0.7, y0 + MIRROR_WF - 0.15)
+    for k, net in enumerate(cols):
+        tab(colx[k], *pad)
+        terminals["n"].append((net, colx[k], pad[0]))
+        if net == "vss":
+            rect("Metal1", colx[k] - 0.145, tie_y, colx[k] + 0.145, y0)
+    b1, b2 = bar_y(y0, MIRROR_WF, True)
+    for net, xa, xb, k, j in bars:
+        if net != "vss":
+            gx = x + 0.34 + (0.38 + MIRROR_L) * ((k + j) // 2) + MIRROR_L / 2
+            gate_stack(gx, y0, MIRROR_WF, True, "Metal3")
+            terminals["n"].append((net, gx, b1))
+    return x + 0.3 + len(gates) * (0.38 + MIRROR_L)
+
+
 def place_res(x, y, kind, a, b, w, length, bends, row):
     leg = g((length - bends * (0.18 + 2 * w)) / (bends + 1))
     trans = db.DTrans.M0 if row == "n" else db.DTrans.R0
@@ -478,8 +506,9 @@ def place_res(x, y, kind, a, b, w, length, bends, row):
     return x + box.width()
 
 
-lower = sorted({n for m in NMOS for n in m[1:4]} | {n for r in RES[:3] for n in r[1:3]})
-upper = sorted({n for m in PMOS for n in m[1:4]} | {n for r in RES[3:] for n in r[1:3]})
+lower = sorted({n for m in NMOS for n in m[1:4]} | {n for u in MIRROR.values() for n in u[1:]}
+               | {n for r in RES if r[7] == "n" for n in r[1:3]})
+upper = sorted({n for m in PMOS for n in m[1:4]} | {n for r in RES if r[7] == "p" for n in r[1:3]})
 joined = sorted((set(lower) & set(upper)) | {"r", "gl", "repl"})
 y_track = {("n", net): Y_CH + 0.6 * i for i, net in enumerate(lower)}
 Y_CH_UP = Y_CH + 0.6 * len(lower) + 0.6
@@ -491,12 +520,15 @@ X_BUF = X_JOIN + 0.6 * len(joined) + 1.5
 x = X_BUF
 for name, d, gate, s, body, w, l, ng in NMOS:
     x = place_mos("nmosHV", x, Y_N, w / ng, l, ng, d, gate, s, body, True, Y_N - 1.0) + 1.2
+x = place_mirror(x, Y_N, Y_N - 1.0) + 1.2
 tap(X_BUF - 0.5, Y_N - 2.0, x, Y_N - 1.0, True)
-for name, a, b, kind, w, length, bends in RES[:3]:
-    x = place_res(x + 0.8, Y_N + 10.4, kind, a, b, w, length, bends, "n") + 1.2
+for name, a, b, kind, w, length, bends, row in RES:
+    if row == "n":
+        x = place_res(x + 0.8, Y_N + 10.4, kind, a, b, w, length, bends, "n") + 1.2
 x_end = x
 
-# PMOS row: one n-well on vbuf, then the input pair in a well each (body on its source)
+# PMOS row: one n-well on vbuf, then the input pair and the clamp in a well each (body on
+# its source)
 x, wells = X_BUF, []
 for name, d, gate, s, body, w, l, ng in PMOS:
     if wells and wells[-1][0] != body:
@@ -509,8 +541,9 @@ for name, d, gate, s, body, w, l, ng in PMOS:
 for body, x1, x2 in wells:
     rect("NWell", x1 - 0.62, Y_P - 10.0 - 1.2, x2 + 0.62, Y_P + 2.4)
     tap(x1, Y_P + 1.0, x2, Y_P + 2.0, False)
-for name, a, b, kind, w, length, bends in RES[3:]:
-    x = place_res(x + 2.5, Y_P - 9.9, kind, a, b, w, length, bends, "p")
+for name, a, b, kind, w, length, bends, row in RES:
+    if row == "p":
+        x = place_res(x + 2.5, Y_P - 9.9, kind, a, b, w, length, bends, "p")
 x_end = max(x_end, x)
 
 # stubs and tracks
