@@ -15,11 +15,11 @@ XMNP  vcp  nb   vss  vss  sg13_hv_nmos w=16u  l=26u ng=2   ; copy of XMNB, 5 uA 
 XMPP  vcp  vcp  vbuf vbuf sg13_hv_pmos w=4u   l=8u  ng=1   ; Vsg 1.5 V: loads at Vsd 0.42-0.58 V
 
 *---- input pair ---------------------------------------------------------------
-* Weak inversion sets the bandwidth without tail current: gm/Id 24 at 3 uA (tt), so gm 74 uS into
-* 2.2 pF gives a unity-gain frequency near 5 MHz at the slew of the first cut. Bulk on the common
-* source drops the body effect, so the pair keeps its tail current to inp 2.2 V at vbuf 3.0 V.
-XM1   f1   inp  tl   tl   sg13_hv_pmos w=300u l=0.6u ng=30 ; 180 um2 (offset), Vsg 0.63 V
-XM2   f2   g2   tl   tl   sg13_hv_pmos w=300u l=0.6u ng=30 ; matched to XM1
+* Weak inversion gives the bandwidth without more tail current: gm/Id 24 at 3 uA (tt), so gm 74 uS
+* into 2.2 pF puts the unity-gain frequency near 5 MHz. Bulk on the common source drops the body
+* effect, so the pair keeps its tail current to inp 2.2 V at vbuf 3.0 V.
+XM1   f1   inp  tl   tl   sg13_hv_pmos w=300u l=0.6u ng=24 ; 180 um2 (offset), Vsg 0.52 V (tt)
+XM2   f2   g2   tl   tl   sg13_hv_pmos w=300u l=0.6u ng=24 ; matched to XM1
 
 *---- folding sinks ------------------------------------------------------------
 XM3   f1   nb   vss  vss  sg13_hv_nmos w=56u  l=26u ng=7   ; 17.5 uA, 1456 um2 at Vov 0.44 V (offset)
@@ -31,7 +31,7 @@ XM6   d6   vcn  f2   vss  sg13_hv_nmos w=24u  l=1u  ng=2   ; matched to XM5
 
 *---- mirror load --------------------------------------------------------------
 * The mirror's gate node is a pole-zero doublet in the loop. 14.5 uA in 200 um2 at Vov 0.32 V puts
-* it near 8 MHz; at 6 uA in the first cut it sat at 3 MHz and cost a fifth of the bandwidth.
+* it near 8 MHz. At 6 uA it sat at 3 MHz and cost a quarter of the unity-gain frequency.
 XM7   p7   d6   vbuf vbuf sg13_hv_pmos w=40u  l=5u  ng=4   ; 200 um2 (offset), gm 76 uS
 XM8   p8   d6   vbuf vbuf sg13_hv_pmos w=40u  l=5u  ng=4   ; matched to XM7
 XM9   o1   vcp  p7   vbuf sg13_hv_pmos w=24u  l=1u  ng=2   ; cascode
