@@ -18,8 +18,8 @@ XMPP  vcp  vcp  vbuf vbuf sg13_hv_pmos w=4u   l=8u  ng=1   ; Vsg 1.5 V: loads at
 * Weak inversion gives the bandwidth without more tail current: gm/Id 24 at 3 uA (tt), so gm 72 uS
 * into 2.2 pF puts the unity-gain frequency near 5 MHz. Bulk on the common source drops the body
 * effect, so the pair keeps its tail current to inp 2.2 V at vbuf 3.0 V.
-XM1   f1   inp  tl   tl   sg13_hv_pmos w=400u l=1u  ng=32 ; 400 um2: L 1 um keeps dL mismatch small
-XM2   f2   g2   tl   tl   sg13_hv_pmos w=400u l=1u  ng=32 ; matched to XM1
+XM1   f1   inp  tl   tl   sg13_hv_pmos w=400u l=1u  ng=40 ; 400 um2: L 1 um keeps dL mismatch small
+XM2   f2   g2   tl   tl   sg13_hv_pmos w=400u l=1u  ng=40 ; matched to XM1
 
 *---- folding sinks ------------------------------------------------------------
 XM3   f1   nb   vss  vss  sg13_hv_nmos w=56u  l=26u ng=7   ; 17.5 uA, 1456 um2 at Vov 0.44 V (offset)
