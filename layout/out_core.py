@@ -30,12 +30,12 @@ NMOS = [
     ("Mcb1", "vcn",  "vcn",  "cb1",  "vss",  6,   3,    1),
     ("Mnbc", "pd",   "vcn",  "pc",   "vss",  3,   2,    1),
 ]
-# The mirrors share one strip of 10/4 um pairs on a common source (vss), a dummy at each end.
+# The mirrors share one strip of 5/2 um pairs on a common source (vss), a dummy at each end.
 # Each half is symmetric about its own centre, so every device has its centroid mid-strip.
 MIRROR = {"O": ("Mno", "gl", "da"), "A": ("Mna", "da", "da"),
           "B": ("Mnb", "db", "db"), "C": ("Mnb2", "pc", "db")}
 MIRROR_HALF = "OABOCCOBAO"
-MIRROR_WF, MIRROR_L = 10.0, 4.0
+MIRROR_WF, MIRROR_L = 5.0, 2.0
 # name    a      b      kind     w    l     bends  row (folds keep each leg near 10 um)
 # Each leg is sized so that Magic's length (legs plus ps + 2 w a bend) equals l, which LVS
 # compares. The kit's model counts a bend as ps + 1.08 w, so the extracted resistors simulate

@@ -29,11 +29,13 @@ XRsa  tail sa   vss rppd w=1u l=31u b=0                     ; 31 sq x 260 Ohm = 
 XRsb  tail sb   vss rppd w=1u l=31u b=0                     ; matched to XRsa
 
 *---- mirrors ------------------------------------------------------------------
-* side a (out) sinks 2x at gl, side b (r) sources 2x at gl through the PMOS mirror
-XMna  da   da   vss  vss  sg13_hv_nmos w=80u l=4u ng=8      ; diode, Vgs ~0.7 V: keeps 0.2 V across XMb with r at 0.01 V
-XMnb  db   db   vss  vss  sg13_hv_nmos w=80u l=4u ng=8      ; diode of side b, matched to XMna
-XMno  gl   da   vss  vss  sg13_hv_nmos w=160u l=4u ng=16    ; 2x sink from gl (pulls mlo off when r > out)
-XMnb2 pc   db   vss  vss  sg13_hv_nmos w=80u l=4u ng=8      ; 1x copy of side b
+* side a (out) sinks 2x at gl, side b (r) sources 2x at gl through the PMOS mirror. L = 2 um keeps
+* the diode node's pole near 50 MHz: at L = 4 um (4x the gate area) it sat near 13 MHz and the
+* lower loop rang at 13 MHz over the sink half at ff_cold.
+XMna  da   da   vss  vss  sg13_hv_nmos w=40u l=2u ng=8      ; diode, Vgs ~0.7 V: keeps 0.2 V across XMb with r at 0.01 V
+XMnb  db   db   vss  vss  sg13_hv_nmos w=40u l=2u ng=8      ; diode of side b, matched to XMna
+XMno  gl   da   vss  vss  sg13_hv_nmos w=80u l=2u ng=16     ; 2x sink from gl (pulls mlo off when r > out)
+XMnb2 pc   db   vss  vss  sg13_hv_nmos w=40u l=2u ng=8      ; 1x copy of side b
 XMnbc pd   vcn  pc   vss  sg13_hv_nmos w=3u l=2u ng=1       ; cascode, Vgs ~1.4 V: holds pc at db's level (else +0.8%, 70 mV at gl)
 XMpb2 vcn  ib   vbuf vbuf sg13_hv_pmos w=10u l=2u ng=1      ; 10 uA into the cascode bias stack
 XMcb1 vcn  vcn  cb1  vss  sg13_hv_nmos w=6u l=3u ng=1       ; two diodes: vcn ~2.1 V, also the clamp's reference
