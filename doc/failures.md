@@ -164,3 +164,66 @@ from the schematic (transistor-level netlists of spice/, the kit's models), in t
 - Cause: the new element order changes ngspice's matrix, and the whole driver's operating point rests
   on the transient fallback (above), which is that fragile.
 - Fix: undone; the two copies stay until the operating point converges by Newton.
+
+## buf_lo: sink headroom
+- What: the sink drop read 294.5 mV at ss_hot (schematic), over the 260 mV budget.
+- Cause: the NMOS diode loads' Vgs (~0.9 V) equalled the PMOS pair's Vsg, so with r at 0.01 V the
+  r-side PMOS had 0.08-0.12 V across it, ran in triode, and the buffer's gain there fell to 3-5.
+- Fix: loads four times wider (Vgs ~0.7 V), degeneration 8.1 kOhm, the summer in rppd like the
+  degeneration (an rhigh summer spread the gain 8.5-20 over corners, which raised the hiz-exit
+  current at ss_cold to 16.6 mA), a cascode of 3u/2u (the higher vcn had put +76 mV at gl), a clamp
+  on gl at vcn + Vsg (R4) whose drain goes to pc, and a switch that empties da in hiz (the larger da
+  charge had pulled gl down and sent out 0.81 V over vdd at ff_cold). Sink drop 233 mV at ss_hot,
+  238.9 mV at the worst crossing (sf, 125 C).
+
+## buf_lo: 13 MHz ringing over the sink half
+- What: with the wide loads at L = 4 um, out rang at about 13 MHz and up to 0.9 V over the sink half
+  of the drive bench at ff_cold (0.13 V at ss_cold), at 5-20 mA of sink current; stab_local at 0 and
+  +-40 mA had not shown it.
+- Cause: the diode node da carried about 1000 um^2 of gate, a pole near 13 MHz inside the lower
+  local loop.
+- Fix: the loads at L = 2 um with W halved (same Vgs, a quarter of the gate area): the ringing is
+  gone (0.009 V at ff_cold) and the drive's crossings are back to 0.6 mA.
+
+## core_amp: bandwidth for distortion
+- What: THD at tt was 0.33 % with a 1.37 MHz core; widening the pair alone reached 3.66 MHz, not 4.4.
+- Cause: a mirror gate node of 2 x 220 um^2 at 6 uA made a doublet near 3 MHz; above the nulling
+  zero (10.5 kOhm) the loop gain flattened at gm1*Rz, and gain margin at ff_cold fell to 5.7 dB.
+- Fix: pair 400u/1u in weak inversion (gm/Id 24), tail 6 uA, Cc 2.2 pF, Rz 6.3 kOhm, loads at
+  14.5 uA in 200 um^2, sinks 17.5 uA. A 300u/0.6u pair gave 3.24 mV of offset at 3 sigma (the kit's
+  fixed dL mismatch), so the pair stays at L = 1 um.
+- Then: stab_local stopped at ff_cold and ss_cold ("Transient op failed, timestep too small") with
+  the pair in 30 and 32 fingers; 40 fingers run everywhere. This is the operating point's
+  sensitivity to the netlist below, worked round, not removed.
+
+## Operating point: why Newton fails
+- What: Newton fails on the whole driver at every corner; gmin stepping ends with "node vdd is nan",
+  source stepping stalls at 75.6 % of the supplies.
+- Cause: gmin stepping loads every node to ground, which the bias block reads as supplies and iref
+  bad (divider taps pulled low, iref copies starved, the release node lifted by 0.25 uA only). hold
+  stays high until gmin is near 1e-7 S, where the whole driver leaves hold at once with its loops
+  live, and the stepping cannot follow. Source stepping meets the same jump at the detectors'
+  release. Newton converges from a nodeset of every node's settled value, so the DC point is sound.
+- Tried: nodesets on the bias nodes, a 5 uA release current, gd tied to vbuf through 1 or 30 MOhm,
+  divider ladders at a third and a tenth of their resistance, the hysteresis removed, an inverted
+  release delay: each still fell back to the transient operating point.
+- Fix: none kept. The fallback (60 us) stays; at tt its Iq matches the Newton point started from the
+  settled nodeset to 0.004 %. A bias block that Newton can solve needs detectors that read good when
+  gmin pulls their taps low, an iref check that survives a starved iref, and the inverted delay.
+
+## out_core layout
+- What: the first builds of layout/out_core.py failed DRC on Gat.d and Cnt.f (gate poly starting at
+  the active edge), ContBar (ring contacts overlapping at corners), M1.b (Metal1 pads on gate stacks
+  near the column ends), M3.f (two wide Metal3 plates 0.6 um apart needed), V3.b1 and V4.b1 (via
+  arrays over 3 x 3), Sal.e and Rhi.d (substrate contacts under the resistors' SalBlock), and an
+  M3.a that was a short of isns and repl to out (an unclipped Metal3 tooth). LVS split repl (mlor's
+  gate bar tied to a column at the array ends only).
+- Cause: each was a geometry slip of the script, fixed where it was drawn.
+- Fix: gate poly 0.07 um clear of active, ring contacts stopped short of the corners, via1 inside the
+  gate bar only, Metal3 plate halves 0.6 um apart, wider spacing for large via arrays, intervals
+  clipped to the plate, mlor's drain column run into its gate bar, the substrate strip stopped before
+  the resistors. msns's fifth finger ends the lower strip, closed by a dummy on isns, because a drain
+  net can have an odd finger count only at a strip end.
+- Note: the kit's model counts a resistor bend as ps + 1.08 w, Magic and LVS as ps + 2 w, so the
+  folded resistors, sized for LVS, simulate 4-9 % low on the extracted netlist (Rsum 7.7 %, the
+  degeneration 8.9 %: about -3 % on buf_lo's gain).
