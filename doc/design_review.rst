@@ -56,13 +56,14 @@ for none, and what covers it.
    * - R5
      - hiz winds up the core and node K; exit shoot-through; leakage
      - major
-     - core_amp follows inp in hiz; the loop's average is held through hiz
+     - core_amp follows inp in hiz; the loop's average is held through hiz;
+       the buffers release the gates about 1 us after the core and the loop
      - rows ``hiz_leakage``, ``hiz_exit_shoot_through``, ``iq_after_hiz``
    * - R6
      - No bench of power-up, power-down or a missing supply
      - major
-     - supply-good hold of both gates; the loop's average precharged until
-       good; level shifters come up in reset
+     - supply-good hold of both gates, released last; the loop's average
+       precharged until good; level shifters come up in reset
      - rows ``startup``, ``startup_shoot_through``, ``absent_shoot_through``
    * - R7
      - A coil in headroom makes the row fail on the bench

@@ -1,20 +1,14 @@
-* bias: bias distribution and supply-good hold of pommel-drive.
-* iref (in)    10 uA pushed in by the bench, into a diode-connected cascoded hv NMOS pair
-*              (high-swing: a resistor sets the cascode gate); pin sits at 1.07-1.22 V.
-* ib_core, ib_hi, ib_lo, ib_x (out)  each sinks 10 uA (cascoded hv NMOS), within 1 % from
-*              a pin voltage of 0.45 V up to vbuf - 0.5 V.
-* good (out)   vbuf logic, high only when vdd > ~1.38 V, vbuf > ~2.65 V and iref > ~5 uA
-*              (typical, rising; 25-45 and 50-85 mV of hysteresis); it rises 2.5-3 us
-*              after the last condition is met and falls at once.
-* hold (out)   vbuf logic, hold = hiz OR NOT good, at once; drives the gate pull-downs (0.5 pF).
-* hiz (in)     vbuf logic from the level shifter.
-* Thresholds: each supply is divided by a kit-resistor ratio onto the gate of an hv NMOS
-* that is loaded by a 5 uA copy of iref; that NMOS runs near its zero-temperature-
-* coefficient point, so its Vgs (about 1.06 V) is the reference (+-6 % over corners).
-* No self-biased loop: all bias comes from iref, the iref check from a resistor.
-* Own current: 37-52 uA from vbuf, 3-6 uA from vdd (outputs and iref excluded).
-* Supplies: vbuf 3.0-3.6 V (all MOS here), vdd 1.62-1.98 V (its divider only), vss.
-.subckt bias iref hiz ib_core ib_hi ib_lo ib_x hold good vdd vbuf vss
+*-------------------------------------------------------------------------------
+* bias.spice  bias distribution and supply-good hold
+*-------------------------------------------------------------------------------
+* Every bias current comes from iref, with no self-biased loop. Each supply is
+* divided by a kit-resistor ratio onto an hv NMOS loaded by a 5 uA copy of iref
+* near its zero-temperature-coefficient point, so its Vgs (~1.06 V, +-6 % over
+* corners) is the threshold: vdd > ~1.38 V, vbuf > ~2.65 V, iref > ~5 uA, with
+* 25-85 mV of hysteresis. good rises 2.5-3 us after the last condition and falls
+* at once; hold = hiz or not good, at once; holdg is hold with its fall delayed
+* ~1 us, for the buffers. Own current 37-52 uA from vbuf, 3-6 uA from vdd.
+.subckt bias iref hiz ib_core ib_hi ib_lo ib_x hold holdg good vdd vbuf vss
 
 * --- iref mirror: unit = w=4u l=4u per 5 uA (1.25 uA/sq, Vov ~0.2 V, sigma(Vt) ~1.8 mV)
 * iref -> Rc -> nb; M1 (gate nb) under cascode M2 (gate iref): M1 Vds = Vgs1 + Iref*Rc - Vgs2
@@ -121,4 +115,19 @@ XMhp2 hold hzb vbuf vbuf sg13_hv_pmos w=8u l=0.4u ng=2
 XMhn1 hold ge hn vss sg13_hv_nmos w=4u l=0.45u ng=1
 XMhn2 hn hzb vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 * hold NAND: 8 um PMOS pulls 0.5 pF up in a few ns
+
+*---- gate release after the core and the loop ---------------------------------
+* holdg rises with hold at once and falls about 1 us after it, so the buffers
+* release the power gates only once core_amp and xsense have taken over.
+XMhi1 holdn hold vbuf vbuf sg13_hv_pmos w=2u l=0.4u ng=1
+XMhi2 holdn hold vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1
+XMru  hd   holdn vbuf vbuf sg13_hv_pmos w=2u l=0.4u ng=1    ; recharges Ch at once in hold
+XMrd  hd   nb    vss  vss  sg13_hv_nmos w=0.5u l=8u ng=1    ; ~0.3 uA copy of iref: ~1 us to the NOR's threshold
+XCh   hd   vss  cap_cmim w=12u l=12u                        ; ~0.21 pF
+XMr1  nh   hold vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1
+XMr2  nh   hd   vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1
+XMr3  nr   hold vbuf vbuf sg13_hv_pmos w=2u l=0.4u ng=1
+XMr4  nh   hd   nr   vbuf sg13_hv_pmos w=2u l=0.4u ng=1
+XMgp  holdg nh  vbuf vbuf sg13_hv_pmos w=8u l=0.4u ng=2     ; drives both buffers' switches
+XMgn  holdg nh  vss  vss  sg13_hv_nmos w=4u l=0.45u ng=1
 .ends bias

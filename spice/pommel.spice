@@ -7,10 +7,10 @@
 * two sides of node K), and with the register's outputs as ports.
 .subckt pommel_open inp inn out itest iref vdd vbuf vddl vss pvdd pvss oi fbh fbl xks xkb hiz_l test_l
 Xcore  inp inn r ib_core hold vbuf vss core_amp
-Xhi    r fbh rep gh xkb ib_hi hold vbuf vss buf_hi
-Xoc    oi fbl r rep gh isns ib_lo hold vdd vbuf vss pvd pvs out_core
+Xhi    r fbh rep gh xkb ib_hi holdg vbuf vss buf_hi
+Xoc    oi fbl r rep gh isns ib_lo holdg vdd vbuf vss pvd pvs out_core
 Xxs    isns oi xks itest test_h ib_x hold good vbuf vss xsense
-Xbias  iref hiz_h ib_core ib_hi ib_lo ib_x hold good vdd vbuf vss bias
+Xbias  iref hiz_h ib_core ib_hi ib_lo ib_x hold holdg good vdd vbuf vss bias
 Xlshz  hiz_l hiz_h hiz_hb vddl vbuf vss lvlshift
 Xlsts  test_l test_h test_hb vddl vbuf vss lvlshift
 
@@ -29,7 +29,8 @@ XCw1   r    vss cparasitic c=100f                        ; r to both buffers and
 XCw2   rep  vss cparasitic c=50f                         ; buf_hi to the core's edge
 XCw4   xkb  vss cparasitic c=50f                         ; xsense to buf_hi
 XCw5   isns vss cparasitic c=100f                        ; the core's edge to xsense
-XCw7   hold vss cparasitic c=100f                        ; bias to four blocks
+XCw7   hold vss cparasitic c=50f                         ; bias to core_amp and xsense
+XCw10  holdg vss cparasitic c=50f                        ; bias to both buffers
 XCw8   inn  vss cparasitic c=50f                         ; feedback input to core_amp
 XCw9   gh   vss cparasitic c=50f                         ; buf_hi to the core's edge
 .ends pommel_open
