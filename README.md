@@ -88,6 +88,11 @@ The drive bench at the typical corner (schematic; `make sim`, which writes this 
 
 - `make sim`: runs the drive bench at the typical corner through `signoff sim` and draws
   `docs/drive.png` (coil current, both device currents, out).
+- `make sweep`: runs `signoff/sweep/crossings.toml`, each block's shortest bench once at the corner
+  crossings that the five sign-off corners leave out (the skewed rails slow and cold, fast and hot at
+  the low rails, passives against transistors, sf and fs), with a supply cut at a 40 mA coil peak
+  (`benches/cut.sp`). Its verdict gates nothing; `tools/sweep_record.py` copies the run's table into
+  `doc/sweep.md`. The configuration sits under `signoff/sweep/` so that CI never runs it.
 - `make test`: the short tests (pytest on `tests/`), then `signoff run` on each configuration in
   `signoff/`, then prints `signoff/pending`. CI runs `.ci/run`, which installs what it needs and
   calls `make test`.
@@ -110,7 +115,7 @@ The drive bench at the typical corner (schematic; `make sim`, which writes this 
 - `rtl/pommel_reg.sv`: the register (8-clock frames, applied on csn rising; reset to normal).
 - `benches/`: plain ngspice decks, one a bench; `supplies.inc` is the common set-up.
 - `signoff/`: `pommel.limits.toml` (the locked limits, copied unchanged), `pommel.toml` (cells,
-  benches, the project's rows), `pending`.
+  benches, the project's rows), `pending`, and `sweep/crossings.toml` for `make sweep`.
 - `tools/`: `netlist_rules.py` (the device rules of the specification on the netlists),
   `frame_pwl.py` (writes the register frames the mode benches use), `plot_drive.py`.
 - `docs/`: `review.md` (the design review's findings and their benches), `failures.md`.
