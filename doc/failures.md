@@ -227,3 +227,12 @@ from the schematic (transistor-level netlists of spice/, the kit's models), in t
 - Note: the kit's model counts a resistor bend as ps + 1.08 w, Magic and LVS as ps + 2 w, so the
   folded resistors, sized for LVS, simulate 4-9 % low on the extracted netlist (Rsum 7.7 %, the
   degeneration 8.9 %: about -3 % on buf_lo's gain).
+
+## Supply cut at a coil peak (crossings, open)
+- What: in a stopped run of make sweep, on the blocks before core_amp's and buf_lo's last changes,
+  out fell 0.5024 V below vss when vdd was cut at the +40 mA coil peak at ff, 1.62 V, 3.0 V, 125 C,
+  against 0.5 V (0.43 V at ss, 1.98 V, -40 C; 0.25 V at ff with wcs passives).
+- Cause (from the printed figures, no waveform was saved): after the cut mlo's gate stays at 0.22 V
+  or less while mhi's gate sits 1.32 V above out, so out is caught below vss by mhi conducting from
+  the dead vdd rail and by mlo's drain junction; mhi's on-resistance is highest hot.
+- Fix: none yet; the case stands in signoff/pending with the sweep, to be rerun on this revision.
