@@ -40,13 +40,15 @@ for none, and what covers it.
      - mhi too small at the skewed corner with its body at vss
      - major
      - mhi is 2 mm in isolated p-wells, sized at ss_skew
-     - headroom at ss_skew; ``make sweep`` at the skewed pair cold
+     - headroom at ss_skew; ``make sweep`` at the skewed pair cold (met in
+       a stopped run; its full run is pending)
    * - R3
      - Nothing clamps out when hiz or a lost supply cuts 40 mA
      - major
      - gates ramp down through resistors in hiz; guard rings round the power
        array in the drawn core
-     - rows ``hiz_over``, ``hiz_under``; supply cut at a peak in ``make sweep``
+     - rows ``hiz_over``, ``hiz_under``; supply cut at a peak (bench ``cut``)
+       in ``make sweep``, 0.502 V under vss once on earlier blocks (pending)
    * - R4
      - Gate and device stress above the kit's 3.0 V card limits
      - major
