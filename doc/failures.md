@@ -236,3 +236,14 @@ from the schematic (transistor-level netlists of spice/, the kit's models), in t
   or less while mhi's gate sits 1.32 V above out, so out is caught below vss by mhi conducting from
   the dead vdd rail and by mlo's drain junction; mhi's on-resistance is highest hot.
 - Fix: none yet; the case stands in signoff/pending with the sweep, to be rerun on this revision.
+
+## Sign-off time on the extracted core
+- What: with out_core extracted, the whole sign-off run took over 45 minutes on 8 cores and had not
+  finished, against 9 minutes for the first cut on the schematic; on two cores it would not fit CI.
+- Cause: Magic writes each finger as its own device, 410 MOS in out_core (mhi's 200 fingers, mlo's
+  100), and each whole-driver run simulated all of them.
+- Fix: `make layout` merges parallel fingers of Magic's netlist (same nets in either drain-source
+  order, same bulk, model and length) into one device with summed width, finger count and
+  per-net junctions, drops dummies with every terminal on one net, and keeps every capacitor;
+  signoff simulates that netlist (`extracted` in signoff/pommel.toml). Iq at tt agrees with Magic's
+  netlist to 0.005 %. Per-finger mismatch of the power devices is lost, as in the schematic.
