@@ -45,8 +45,11 @@ meas tran ix_dn_ma max near_dn from=30u to=50u
 meas tran ix_max_ma max ismall from=30u to=50u
 meas tran ik_up_ua find ik at=tz_up
 meas tran ik_dn_ua find ik at=tz_dn
-meas tran tp_pos when icoil=ipos from=30u
-meas tran tp_neg when icoil=ineg from=30u
+* just short of each peak: a when at the peak itself finds no crossing
+let ipos_near = 0.999*ipos
+let ineg_near = 0.999*ineg
+meas tran tp_pos when icoil=ipos_near rise=1 from=30u
+meas tran tp_neg when icoil=ineg_near fall=1 from=30u
 meas tran ik_src_ua find ik at=tp_pos
 meas tran ik_snk_ua find ik at=tp_neg
 print ipk_min_ma ix_max_ma
