@@ -1,4 +1,4 @@
-"""Draws docs/drive.png from the drive bench's waveforms (wrdata output: time/value column pairs).
+"""Draws doc/drive.png from the drive bench's waveforms (wrdata output: time/value column pairs).
 
 Usage: python3 tools/plot_drive.py DRIVE.txt OUT.png
 Columns, as benches/drive.sp writes them: coil current, mhi current, mlo current (mA), out (V),
@@ -37,7 +37,7 @@ def main(argv):
     bottom.set_ylabel("out (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(True)
-    fig.suptitle("pommel-drive: drive bench, 100 kHz, +-42.4 mA asked, tt (schematic)", fontsize=9)
+    fig.suptitle("pommel-drive: drive bench, 100 kHz, +-42.4 mA asked, tt (schematic blocks, extracted out_core)", fontsize=9)
     fig.tight_layout()
     fig.savefig(argv[1], dpi=80)
     return 0
