@@ -141,12 +141,14 @@ for none, and what covers it.
      - serious
      - the clip is on the sense current (0 to 2 Ix) before the average; the
        authority (2.2 uA) is sized from the open-loop spread
-     - ``make spread`` (doc/spread.md); row ``shoot_after_load``
+     - row ``shoot_after_load``; ``make spread`` gives each block's share of
+       the open-loop spread (built, not yet run on this revision)
    * - D4
      - A loop that trains only at crossings drifts under continuous drive
      - major
      - the average is taken over the whole cycle
-     - ``make record``: 5 ms of drive (doc/record.md)
+     - ``make record``: over 5 ms of drive K stays within -0.09 to +0.45 uA
+       of its quiescent value at every crossing, no drift (doc/record.md)
    * - D5
      - +-1.5 uA at K already puts the crossing over budget at 0.6 mA of Iq
      - major
