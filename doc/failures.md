@@ -229,21 +229,10 @@ from the schematic (transistor-level netlists of spice/, the kit's models), in t
   degeneration 8.9 %: about -3 % on buf_lo's gain).
 
 ## Supply cut at a coil peak (crossings, open)
-- What: in a stopped run of make sweep, on the blocks before core_amp's and buf_lo's last changes,
-  out fell 0.5024 V below vss when vdd was cut at the +40 mA coil peak at ff, 1.62 V, 3.0 V, 125 C,
-  against 0.5 V (0.43 V at ss, 1.98 V, -40 C; 0.25 V at ff with wcs passives).
-- Cause (from the printed figures, no waveform was saved): after the cut mlo's gate stays at 0.22 V
-  or less while mhi's gate sits 1.32 V above out, so out is caught below vss by mhi conducting from
-  the dead vdd rail and by mlo's drain junction; mhi's on-resistance is highest hot.
-- Fix: none yet; the case stands in signoff/pending with the sweep, to be rerun on this revision.
-
-## Sign-off time on the extracted core
-- What: with out_core extracted, the whole sign-off run took over 45 minutes on 8 cores and had not
-  finished, against 9 minutes for the first cut on the schematic; on two cores it would not fit CI.
-- Cause: Magic writes each finger as its own device, 410 MOS in out_core (mhi's 200 fingers, mlo's
-  100), and each whole-driver run simulated all of them.
-- Fix: `make layout` merges parallel fingers of Magic's netlist (same nets in either drain-source
-  order, same bulk, model and length) into one device with summed width, finger count and
-  per-net junctions, drops dummies with every terminal on one net, and keeps every capacitor;
-  signoff simulates that netlist (`extracted` in signoff/pommel.toml). Iq at tt agrees with Magic's
-  netlist to 0.005 %. Per-finger mismatch of the power devices is lost, as in the schematic.
+- What: with vdd cut at the +40 mA coil peak, out fell 0.591 V below vss at ss, 1.62 V, 3.0 V,
+  125 C with bcs passives (stopped make sweep on this revision), against 0.5 V; 0.44 V at ff, 1.62 V,
+  125 C and 0.38 V at sf. An earlier run on older blocks read 0.502 V at the ff case.
+- Cause (from the printed figures, no waveform was saved): after the cut mlo's gate stays low while
+  mhi's gate sits above out, so out is caught below vss by mhi conducting from the dead vdd rail and
+  by mlo's drain junction; mhi's on-resistance is highest hot and slow.
+- Fix: none yet; the case stands in signoff/pending with the sweep.
