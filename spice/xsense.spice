@@ -7,7 +7,7 @@
 * into a voltage on a resistor, low-passed far below the excitation (~140 us),
 * and compared with Ix on a matched resistor. A symmetric excitation then
 * averages back to Ix, so no half cycle winds node K up. The comparing OTA's
-* tail bounds the authority at K to +-3 uA.
+* tail bounds the authority at K to +-2.2 uA.
 .subckt xsense isns out xk itest test ib hold good vbuf vss
 
 *---- bias ---------------------------------------------------------------------

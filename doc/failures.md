@@ -132,8 +132,10 @@ from the schematic (transistor-level netlists of spice/, the kit's models), in t
   2.25 mA at its first crossing (ss_cold), over the 2 mA budget.
 - Cause: a DC load drives the average to a clip, so the OTA sits at its full authority until the
   average recovers (milliseconds); the first crossings see that whole offset on mhi's gate.
-- Fix: the tail went to 2.2 uA with a wider pair, which keeps the loop gain (T ~ 3) and still covers
-  the open-loop spread (make spread).
+- Fix: the tail went to 2.2 uA with a wider pair, which keeps the loop gain (T ~ 3). The iq_open
+  bench at tt (15 of 16 seeds, on the blocks before core_amp's and buf_lo's last changes) asked for
+  -1.8 to +1.6 uA of correction, inside that authority; make spread, which repeats this at every
+  corner with each block's share, was not run on this revision.
 
 ## Benches of the averaging loop
 - What: a behavioural current load written as a B source with a parameter in its expression stopped
