@@ -19,7 +19,8 @@ Clp    outlp 0 100p
 .option method=gear reltol=1e-4
 .control
 save i(lcoil) i(vapd) i(vsdd) i(vsbuf)
-tran 10n 20u 0 20n
+* step: the fallback's point is already quiescent; at tt 100 ns gives Iq of 20 ns to 1e-7
+tran 100n 20u 0 100n
 meas tran iq_a avg i(vapd) from=15u to=20u
 meas tran idd_a avg i(vsdd) from=15u to=20u
 meas tran ibuf_a avg i(vsbuf) from=15u to=20u

@@ -24,7 +24,8 @@ Rcoil  coil  vmid 10
 .control
 save i(lcoil) i(vapd) i(vaps) v(xdut.xo.r) v(xdut.xo.gh)
 + @n.xdut.xo.xxs.xmpo.nsg13_hv_pmos[ids] @n.xdut.xo.xxs.xmnbo.nsg13_hv_nmos[ids]
-tran 5n 113u 0 10n
+* step: at most 25 ns; the edges set their own, and at tt 10, 25 and 50 ns agree to 1 %
+tran 5n 113u 0 25n
 
 *---- device currents ----------------------------------------------------------
 let ihi = i(vapd)*1000

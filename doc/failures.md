@@ -230,11 +230,16 @@ from the schematic (transistor-level netlists of spice/, the kit's models), in t
   folded resistors, sized for LVS, simulate 4-9 % low on the extracted netlist (Rsum 7.7 %, the
   degeneration 8.9 %: about -3 % on buf_lo's gain).
 
-## Supply cut at a coil peak (crossings, open)
+## Supply cut at a coil peak (crossings)
 - What: with vdd cut at the +40 mA coil peak, out fell 0.591 V below vss at ss, 1.62 V, 3.0 V,
-  125 C with bcs passives (stopped make sweep on this revision), against 0.5 V; 0.44 V at ff, 1.62 V,
-  125 C and 0.38 V at sf. An earlier run on older blocks read 0.502 V at the ff case.
-- Cause (from the printed figures, no waveform was saved): after the cut mlo's gate stays low while
-  mhi's gate sits above out, so out is caught below vss by mhi conducting from the dead vdd rail and
-  by mlo's drain junction; mhi's on-resistance is highest hot and slow.
-- Fix: none yet; the case stands in signoff/pending with the sweep.
+  125 C with bcs passives (make sweep), against 0.5 V; 0.44 V at ff, 1.62 V, 125 C and 0.38 V at
+  sf. An earlier run on older blocks read 0.502 V at the ff case.
+- Cause (from a rerun of the case with its waveforms saved): vdd falls under the supply-good
+  threshold while the coil still carries 51 mA; hold opens buf_hi's summer and gh discharges through
+  its 330 kOhm ramp resistor, falling with out through mhi's gate capacitance. mhi, the only device
+  that conducts (mlo's gate follows out down through its drain capacitance, and its drain junction
+  carries little at 0.5 V), runs out of gate drive while the coil current decays, so the coil pulls
+  out under vss: 0.59 V at 24.5 us with 21 mA still in mhi.
+- Fix: the ramp resistor is 660 kOhm (tau ~2 us), so mhi stays on from the collapsing vdd while
+  the coil current decays (design review R3: mhi on below vss). The case reads 0.352 V; hiz at tt
+  keeps out 0.45 V above vss through the +40 mA cut (0.14 V with 330 kOhm).
