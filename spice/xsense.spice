@@ -44,12 +44,12 @@ XMsp  vref goodb vf  vss  sg13_hv_nmos w=1u l=0.45u ng=1    ; precharge to Ix un
 XMta  ta   bsw  vbuf vbuf sg13_hv_pmos w=2.2u l=2u ng=1     ; tail 2.2 uA: +-2.2 uA authority at K
 XMq1  qa   vf   ta   ta   sg13_hv_pmos w=40u l=1u ng=4      ; average, near weak inversion: Gm ~20 uS
 XMq2  qb   vref ta   ta   sg13_hv_pmos w=40u l=1u ng=4      ; target, matched to XMq1
-XMna  qa   qa   vss  vss  sg13_hv_nmos w=2u l=4u ng=1       ; diode of the average's side
-XMnb  qb   qb   vss  vss  sg13_hv_nmos w=2u l=4u ng=1       ; diode of the target's side
-XMna2 pm   qa   vss  vss  sg13_hv_nmos w=2u l=4u ng=1       ; copy to the PMOS mirror
+XMna  qa   qa   vss  vss  sg13_hv_nmos w=4u l=2u ng=1       ; diode of the average's side; W/L 2, not 0.5: inputs at 0.29 V (125 C, bcs) left XMq1 in triode
+XMnb  qb   qb   vss  vss  sg13_hv_nmos w=4u l=2u ng=1       ; diode of the target's side
+XMna2 pm   qa   vss  vss  sg13_hv_nmos w=4u l=2u ng=1       ; copy to the PMOS mirror
 XMpm  pm   pm   vbuf vbuf sg13_hv_pmos w=4u l=4u ng=1       ; PMOS diode
 XMpo  xk   pm   vbuf vbuf sg13_hv_pmos w=4u l=4u ng=1       ; sources I(qa) into K
-XMnbo xk   qb   vss  vss  sg13_hv_nmos w=2u l=4u ng=1       ; sinks I(qb) from K: net I(qa) - I(qb)
+XMnbo xk   qb   vss  vss  sg13_hv_nmos w=4u l=2u ng=1       ; sinks I(qb) from K: net I(qa) - I(qb)
 
 *---- test-pin copy ------------------------------------------------------------
 XMpt  tp   pdn  s    vbuf sg13_hv_pmos w=8u l=2u ng=1       ; Isns/5 = I(mlo)/100
