@@ -14,6 +14,7 @@ import sweep_record  # noqa: E402
 
 HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
 MET = "| Output drop below vdd, sourcing 40 mA DC | at most 300 | 80.08 | mV | sf | 80.08 | 80.08 | met on the schematic |\n"
+UNMEASURED = "| Phase margin of the cross-current loop | at least 45 |  | deg |  |  |  | not measured |\n"
 MISSED = "| Peak of the smaller power-device current | at most 4 | 9.5 | mA | ss_cold_skew | 3.1 | 9.5 | missed on the schematic |\n"
 COMMAND = "signoff run signoff/sweep/crossings.toml -j 3"
 
@@ -34,8 +35,14 @@ def test_known_row(tmp_path):
     assert MISSED.strip() in text.splitlines()
     assert "report of 2026-12-23" in text
     assert "SIGNOFF FAIL" in text
-    assert "1 of its 2 rows were missed" in text
+    assert "of its 2 rows 1 were missed and 0 not measured" in text
     assert f"`{COMMAND}`" in text
+
+
+def test_rows_not_measured_are_counted(tmp_path):
+    text = sweep_record.render(run_dir(tmp_path, table=HEADER + UNMEASURED + MET + UNMEASURED), COMMAND)
+    assert "of its 3 rows 0 were missed and 2 not measured" in text
+    assert UNMEASURED.strip() in text.splitlines()
 
 
 def test_main_writes_file(tmp_path):

@@ -52,14 +52,17 @@ def render(run_dir, command):
     run_dir = Path(run_dir)
     name, verdict, date = load_report(run_dir / "report.json")
     table = load_table(run_dir / "spec" / "table.md")
-    missed = sum(1 for line in table[2:] if cells(line)[-1].startswith("missed"))
+    status = [cells(line)[-1] for line in table[2:]]
+    missed = sum(1 for cell in status if cell.startswith("missed"))
+    unmeasured = sum(1 for cell in status if cell.startswith("not measured"))
 
     head = [
         "# Corner crossings",
         "",
         f"The table below is copied unchanged from `spec/table.md` of `{command}`",
         f"(configuration {name}, report of {date}). The run's verdict was SIGNOFF {verdict},",
-        f"and {missed} of its {len(table) - 2} rows were missed. The crossings gate nothing: they",
+        f"and of its {len(table) - 2} rows {missed} were missed and {unmeasured} not measured."
+        " The crossings gate nothing: they",
         "are run once outside CI before the five sign-off corners count as closed.",
         "",
     ]
