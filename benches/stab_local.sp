@@ -15,10 +15,9 @@ Lcoil  out   coil 10u
 Rcoil  coil  vmid 10
 Vinh   fbh   oi dc 0 ac 1
 Vinl   fbl   oi dc 0 ac 0
-* The supply-good logic's settled state too: without it the transient start of the operating point
-* stopped at ff_cold, -40 mA ("timestep too small") once the extracted core's elements were reordered.
-.nodeset v(oi)={vdd/2 + iout_ma*0.01} v(xdut.r)={vdd/2 + iout_ma*0.01} v(xdut.rep)={vdd/2 + iout_ma*0.01 + 0.6} v(xdut.gh)={vdd/2 + iout_ma*0.01 + 0.6} v(xdut.xoc.gl)=0.65 v(xdut.xoc.repl)=0.65
-+ v(xdut.hold)=0 v(xdut.holdg)=0 v(xdut.good)={vbuf} v(xdut.xbias.g)={vbuf} v(xdut.xbias.gd)={vbuf} v(xdut.xbias.gdb)=0 v(xdut.xbias.ge)=0
+* starting guesses: the driver's nodes at tt at this load (generated, `make nodeset`)
+.param vout0={vdd/2 + iout_ma*0.01}
+.include nodeset_open.inc
 .control
 save v(oi) v(fbh) v(fbl)
 ac dec 20 1k 500meg

@@ -14,7 +14,9 @@ Lcoil  out   coil 10u
 Rcoil  coil  vmid 10
 Vret   xks   xkb 0
 Iinj   0     xkb dc 0 ac 1
-.nodeset v(oi)={vdd/2} v(xdut.r)={vdd/2} v(xdut.rep)={vdd/2 + 0.6} v(xdut.gh)={vdd/2 + 0.6} v(xdut.xoc.gl)=0.65 v(xdut.xoc.repl)=0.65
+* starting guesses: the driver's nodes at tt at rest (generated, `make nodeset`)
+.param vout0={vdd/2}
+.include nodeset_open.inc
 .control
 save i(vret)
 ac dec 20 1k 200meg

@@ -243,3 +243,29 @@ from the schematic (transistor-level netlists of spice/, the kit's models), in t
 - Fix: the ramp resistor is 660 kOhm (tau ~2 us), so mhi stays on from the collapsing vdd while
   the coil current decays (design review R3: mhi on below vss). The case reads 0.352 V; hiz at tt
   keeps out 0.45 V above vss through the +40 mA cut (0.14 V with 330 kOhm).
+
+## Balance OTA in triode, hot with bcs passives (crossings)
+- What: the cross-current loop's gain at zero load fell to 0.24 (ss, 1.62 V, 125 C, bcs) and 0.35
+  (ff, 1.62 V, 125 C, bcs), against 1.8 at the sign-off corners' hot ones and 3.4 at tt; with no
+  unity-gain crossing xloop printed no phase margin (make sweep).
+- Cause: the OTA's PMOS pair takes its inputs at the sense resistor's level, 0.45 V at tt and
+  0.29 V hot with bcs rhigh; its 2u/4u diode loads needed 0.79 V there, so the pair's drains sat
+  above its sources' reach (Vds 39 mV against a Vdsat of 144 mV).
+- Fix: the four loads at 4u/2u (same area, same match): T is 1.0 at that crossing and 1.9-7.2
+  elsewhere. What is left is the loop's own spread: T follows Rsen*Rsum/Ut^2 (two rhigh values
+  that fall hot and at bcs, and the weak-inversion gm of the OTA and of mhi), so it is least hot with
+  bcs passives. xloop now prints 180 deg where |T| stays under 1 at every frequency (no crossover,
+  no ringing), as stab_local does.
+
+## Operating point: the fallback stopped at random
+- What: after small netlist changes the transient fallback stopped with "timestep too small" at
+  a few runs out of hundreds (stab_local at two crossings and one corner, xloop at ff_cold, shoot's
+  40 mA DC start at tt), a different few after each change of its step or of the netlist.
+- Cause: a plain transient of one such case stopped at the supply-good release with "trouble with
+  node vdd" at a step of 1e-19 s; it ran through with pivrel=1e-2, so the stop lay in the solver's
+  pivot choice beside vdd's 1 uF bench decoupling, not in the circuit. The stab_local deck also
+  computed its second operating point from the first one's state.
+- Fix: pivrel=1e-2 for every simulation, the benches' decoupling at 100 nF (the fallback's
+  supplies charge in 50 ns), gmin stepping skipped (it only cost time), and stab_local resets
+  before its second loop. Six cases that had stopped passed; this is a solver aid, and a run that
+  still stops is listed by signoff as not measured, never passed.
