@@ -40,15 +40,17 @@ for none, and what covers it.
      - mhi too small at the skewed corner with its body at vss
      - major
      - mhi is 2 mm in isolated p-wells, sized at ss_skew
-     - headroom at ss_skew; ``make sweep`` at the skewed pair cold (met in
-       a stopped run; its full run is pending)
+     - headroom at ss_skew; ``make sweep`` at the skewed pair cold: 137.8 mV
+       sourcing (met, doc/sweep.md)
    * - R3
      - Nothing clamps out when hiz or a lost supply cuts 40 mA
      - major
-     - gates ramp down through resistors in hiz; guard rings round the power
+     - gates ramp down through resistors in hiz and when a supply goes (mhi's
+       at 660 kOhm, so mhi stays on below vss); guard rings round the power
        array in the drawn core
      - rows ``hiz_over``, ``hiz_under``; supply cut at a peak (bench ``cut``)
-       in ``make sweep``, 0.502 V under vss once on earlier blocks (pending)
+       in ``make sweep``: 0.352 V under vss worst (ss, 1.62 V, 125 C, bcs),
+       met (doc/sweep.md)
    * - R4
      - Gate and device stress above the kit's 3.0 V card limits
      - major
