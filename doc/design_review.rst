@@ -144,7 +144,8 @@ for none, and what covers it.
      - the clip is on the sense current (0 to 2 Ix) before the average; the
        authority (2.2 uA) is sized from the open-loop spread
      - row ``shoot_after_load``; ``make spread`` gives each block's share of
-       the open-loop spread (built, not yet run on this revision)
+       the open-loop spread (built; on this revision its per-block reruns
+       stopped before a figure, signoff/pending)
    * - D4
      - A loop that trains only at crossings drifts under continuous drive
      - major

@@ -72,3 +72,24 @@ def test_largest_in_both_orders():
     assert spread.largest({"out_core": 0.21, "buf_hi": 0.05}) == "out_core"
     with pytest.raises(ValueError):
         spread.largest({})
+
+
+def test_signoff_exit_codes(tmp_path, monkeypatch):
+    """A missed row (exit 1) still yields the samples; any other failure of signoff sim stops."""
+    import subprocess
+    import types
+
+    def fake(code):
+        def run(cmd, **kwargs):
+            out = Path(cmd[cmd.index("--out") + 1])
+            for k in range(1, spread.SAMPLES + 1):
+                (out / "spec" / "iq_open" / f"tt_sample_{k}").mkdir(parents=True, exist_ok=True)
+            return types.SimpleNamespace(returncode=code)
+        return run
+
+    monkeypatch.setattr(subprocess, "run", fake(1))
+    _, folders = spread.run_signoff(tmp_path, "tt", 1)
+    assert len(folders) == spread.SAMPLES
+    monkeypatch.setattr(subprocess, "run", fake(2))
+    with pytest.raises(RuntimeError, match="exited 2"):
+        spread.run_signoff(tmp_path, "tt", 1)

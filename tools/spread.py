@@ -88,7 +88,11 @@ def run_signoff(build, corner, jobs):
     out = build / corner
     cmd = ["signoff", "sim", "signoff/sweep/long.toml", "iq_open", "--corner", corner,
            "--samples", str(SAMPLES), "-j", str(jobs), "--out", str(out)]
-    subprocess.run(cmd, check=True, stdout=subprocess.DEVNULL)
+    # signoff sim exits 1 when a row is missed, as the open-loop spread row is meant to be; every
+    # sample's figure is still read from its own log below, and a run that printed none fails there.
+    done = subprocess.run(cmd, stdout=subprocess.DEVNULL)
+    if done.returncode not in (0, 1):
+        raise RuntimeError(f"{corner}: signoff sim exited {done.returncode}")
     folders = sorted((out / "spec" / "iq_open").glob(f"{corner}_sample_*"), key=lambda p: int(p.name.split("_")[-1]))
     if len(folders) != SAMPLES:
         raise RuntimeError(f"{corner}: {len(folders)} sample runs, {SAMPLES} expected")
