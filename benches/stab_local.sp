@@ -33,8 +33,8 @@ else
   let pm_hi_deg = 180 - abs(ph_hi)
 end
 print pm_hi_deg
-* reset: the second operating point starts afresh, as the first did; from the first one's state
-* the fallback stopped at ff, 1.98 V, -40 C, wcs passives (+-40 mA)
+* reset: the second operating point is the same computation as the first, not one started from
+* the first analysis's state
 reset
 alter vinh acmag = 0
 alter vinl acmag = 1

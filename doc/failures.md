@@ -263,9 +263,9 @@ from the schematic (transistor-level netlists of spice/, the kit's models), in t
   40 mA DC start at tt), a different few after each change of its step or of the netlist.
 - Cause: a plain transient of one such case stopped at the supply-good release with "trouble with
   node vdd" at a step of 1e-19 s; it ran through with pivrel=1e-2, so the stop lay in the solver's
-  pivot choice beside vdd's 1 uF bench decoupling, not in the circuit. The stab_local deck also
-  computed its second operating point from the first one's state.
+  pivot choice beside vdd's 1 uF bench decoupling, not in the circuit.
 - Fix: pivrel=1e-2 for every simulation, the benches' decoupling at 100 nF (the fallback's
   supplies charge in 50 ns), gmin stepping skipped (it only cost time), and stab_local resets
-  before its second loop. Six cases that had stopped passed; this is a solver aid, and a run that
-  still stops is listed by signoff as not measured, never passed.
+  before its second loop so that both operating points are one computation. Six cases that had
+  stopped passed; one crossing still stops (signoff/pending). This is a solver aid, and a run that
+  stops is listed by signoff as not measured, never passed.
