@@ -3,7 +3,8 @@
 * own ammeters, the 10 uA bench reference into iref, the coil's mid-rail, and the register's pins.
 * Corner values come from {vdd} {vbuf} {vddl}; the defaults below are tt, for runs by hand.
 * Decoupling 100 nF: with 1 uF the operating point's transient fallback stopped at random ("timestep
-* too small") at a few corners and loads; at 100 nF those passed, phase margins equal to 0.001 deg.
+* too small") at a few corners and loads; at 100 nF those passed (the one phase margin compared, stab_local
+* at ff, 1.98 V, -40 C, wcs, -40 mA, moved 0.0002 deg).
 .param vdd=1.8 vbuf=3.3 vddl=1.2
 Vsdd   sdd   0 {vdd}
 Rsdd   sdd   vdd 0.5
