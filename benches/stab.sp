@@ -26,4 +26,5 @@ meas ac phu find tph at=ugf
 let pm_deg = 180 - abs(phu)
 let ugf_mhz = ugf/1e6
 print pm_deg ugf_mhz
+wrdata stab.txt tdb tph
 .endc

@@ -93,3 +93,35 @@ def test_signoff_exit_codes(tmp_path, monkeypatch):
     monkeypatch.setattr(subprocess, "run", fake(2))
     with pytest.raises(RuntimeError, match="exited 2"):
         spread.run_signoff(tmp_path, "tt", 1)
+
+
+def test_finer_step():
+    deck = "* t\n.control\ntran 20n 40u 0 50n\nprint iq_ma\n.endc\n"
+    assert "tran 20n 40u 0 20n\n" in spread.finer(deck)
+    assert spread.finer(deck).count("tran") == 1
+    with pytest.raises(ValueError):
+        spread.finer("* t\n.control\nop\n.endc\n")
+
+
+def test_stopped():
+    assert spread.stopped('doAnalyses: TRAN:  Timestep too small; time = 1.1e-05: trouble with node "vdd"\n')
+    assert not spread.stopped("iq_ma = 4.9e-01\n")
+
+
+def test_table_columns_keep_their_block():
+    total = {"mean": 0.5, "lo": 0.2, "hi": 0.8, "log_sigma": 0.1}
+    md = spread.table({"tt": (total, {"buf_hi": 0.05, "out_core": 0.21}, 2),
+                       "ss_hot": (total, {"out_core": 0.30, "buf_hi": 0.04}, 0)})
+    lines = md.splitlines()
+    assert "| tt | 0.500 | 0.200 | 0.800 | 0.100 | out_core (0.210) | 2 |" in lines
+    assert "| corner | buf_hi | out_core |" in lines
+    assert "| ss_hot | 0.040 | 0.300 |" in lines
+
+
+def test_plain_pivot_after_other_options():
+    deck = "* t\n.option pivrel=1e-2\n.control\ntran 20n 40u 0 50n\n.endc\n"
+    out = spread.plain(deck)
+    assert out.index(".option pivrel=1e-3") > out.index(".option pivrel=1e-2")
+    assert out.index(".option pivrel=1e-3") < out.index(".control")
+    with pytest.raises(ValueError):
+        spread.plain("* t\ntran 20n 40u 0 50n\n")

@@ -9,6 +9,11 @@ The iq_open bench (node K held at zero injection) runs through `signoff sim` wit
 in one block alone (every other block's devices get mm_ok=0), which gives each
 block's own sigma of ln(Iq). Writes a markdown table.
 
+A run whose transient stopped ("Timestep too small", an accident that moves with
+the sample, the step and the matrix order) is run again with a finer maximum step
+(FINE), then also with ngspice's default pivot threshold (PLAIN); the table says
+how many runs needed that, and a third stop fails the whole run.
+
 Usage: python3 tools/spread.py OUT_MD BUILD_DIR JOBS BLOCKS CORNER [CORNER ...]
 BLOCKS: cells to rerun alone with mismatch, separated by commas, or "all".
 """
@@ -24,6 +29,10 @@ from pathlib import Path
 SAMPLES = 16
 KIT_DEVICE = re.compile(r"\s(sg13_hv_nmos|sg13_hv_pmos|sg13_lv_nmos|sg13_lv_pmos|rhigh|rppd)(\s|$)")
 FIGURE = re.compile(r"^\s*iq_ma\s*=\s*(\S+)", re.M)
+TRAN = re.compile(r"^(tran\s+\S+\s+\S+\s+\S+\s+)(\S+)", re.M)
+STOPPED = "Timestep too small"
+FINE = "20n"
+PLAIN = ".option pivrel=1e-3\n"
 
 
 # ---- netlist -----------------------------------------------------------------
@@ -60,6 +69,26 @@ def figure(log):
     if not math.isfinite(value) or value <= 0:
         raise ValueError(f"iq_ma = {found[-1]} is no current")
     return value
+
+
+def finer(deck):
+    """The deck with its transient's maximum step set to FINE; a deck with no such line fails."""
+    done, count = TRAN.subn(lambda m: m.group(1) + FINE, deck)
+    if count != 1:
+        raise ValueError(f"{count} tran lines with a maximum step in the deck, one expected")
+    return done
+
+
+def plain(deck):
+    """The deck with ngspice's default pivot threshold, set after every other option line."""
+    head, sep, rest = deck.partition("\n.control")
+    if not sep:
+        raise ValueError("no .control block in the deck")
+    return head + "\n" + PLAIN.rstrip("\n") + sep + rest
+
+
+def stopped(log):
+    return STOPPED in log
 
 
 # ---- statistics --------------------------------------------------------------
@@ -99,48 +128,74 @@ def run_signoff(build, corner, jobs):
     return out, folders
 
 
-def run_masked(folder, block, target, init):
+def run_deck(target, deck, netlist, init, first=0):
+    """iq_ma of the deck run in target, and how many reruns a stopped transient needed."""
     target.mkdir(parents=True, exist_ok=True)
-    (target / "run.sp").write_text((folder / "run.sp").read_text())
-    (target / "cells.spice").write_text(mask((folder / "cells.spice").read_text(), block))
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(init))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=target, env=env, capture_output=True, text=True)
-    (target / "run.log").write_text(done.stdout + done.stderr)
+    (target / "cells.spice").write_text(netlist)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(init.resolve()))
+    variants = (deck, finer(deck), plain(finer(deck)))
+    for attempt in range(first, len(variants)):
+        text = variants[attempt]
+        (target / "run.sp").write_text(text)
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=target, env=env, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (target / "run.log").write_text(log)
+        if not stopped(log):
+            break
+    else:
+        raise RuntimeError(f"the transient stopped three times in {target}")
     if done.returncode != 0:
         raise RuntimeError(f"ngspice failed in {target}")
-    return figure(done.stdout)
+    return figure(done.stdout), attempt
+
+
+def run_sample(folder, target, init):
+    """The signoff sample's own figure, or its reruns where its transient stopped."""
+    log = (folder / "run.log").read_text()
+    if not stopped(log):
+        return figure(log), 0
+    return run_deck(target, (folder / "run.sp").read_text(), (folder / "cells.spice").read_text(), init, first=1)
+
+
+def run_masked(folder, block, target, init):
+    return run_deck(target, (folder / "run.sp").read_text(), mask((folder / "cells.spice").read_text(), block), init)
 
 
 def corner_rows(build, corner, jobs, only):
     out, folders = run_signoff(build, corner, jobs)
-    total = stats([figure((f / "run.log").read_text()) for f in folders])
+    init = out / "spice"
+    samples = [run_sample(f, out / "retry" / f.name, init) for f in folders]
+    total = stats([value for value, _ in samples])
+    reruns = sum(again for _, again in samples)
     blocks = subckts((folders[0] / "cells.spice").read_text())
     if only != "all":
         unknown = [b for b in only.split(",") if b not in blocks]
         if unknown:
             raise ValueError(f"no cell {', '.join(unknown)} in the netlist")
         blocks = only.split(",")
-    init = out / "spice"
     shares = {}
     with ThreadPoolExecutor(jobs) as pool:
         for block in blocks:
             runs = [pool.submit(run_masked, f, block, out / "blocks" / block / f.name, init) for f in folders]
-            shares[block] = stats([r.result() for r in runs])["log_sigma"]
-    return total, shares
+            done = [r.result() for r in runs]
+            shares[block] = stats([value for value, _ in done])["log_sigma"]
+            reruns += sum(again for _, again in done)
+    return total, shares, reruns
 
 
 def table(results):
-    lines = ["| corner | mean (mA) | mean - 3 sigma | mean + 3 sigma | sigma of ln Iq | largest share |",
-             "|---|---|---|---|---|---|"]
-    for corner, (total, shares) in results.items():
+    lines = ["| corner | mean (mA) | mean - 3 sigma | mean + 3 sigma | sigma of ln Iq | largest share | reruns |",
+             "|---|---|---|---|---|---|---|"]
+    for corner, (total, shares, reruns) in results.items():
         top = largest(shares)
         lines.append(f"| {corner} | {total['mean']:.3f} | {total['lo']:.3f} | {total['hi']:.3f} | "
-                     f"{total['log_sigma']:.3f} | {top} ({shares[top]:.3f}) |")
+                     f"{total['log_sigma']:.3f} | {top} ({shares[top]:.3f}) | {reruns} |")
+    names = list(next(iter(results.values()))[1])
     lines += ["", "Each block's own sigma of ln Iq (mismatch in that block alone, same seeds):", "",
-              "| corner | " + " | ".join(next(iter(results.values()))[1]) + " |",
-              "|---|" + "---|" * len(next(iter(results.values()))[1])]
-    for corner, (_, shares) in results.items():
-        lines.append(f"| {corner} | " + " | ".join(f"{v:.3f}" for v in shares.values()) + " |")
+              "| corner | " + " | ".join(names) + " |",
+              "|---|" + "---|" * len(names)]
+    for corner, (_, shares, _) in results.items():
+        lines.append(f"| {corner} | " + " | ".join(f"{shares[n]:.3f}" for n in names) + " |")
     return "\n".join(lines) + "\n"
 
 
@@ -152,7 +207,10 @@ def main(argv):
     results = {corner: corner_rows(build, corner, jobs, only) for corner in corners}
     head = ("# Open-loop quiescent current under mismatch\n\n"
             "Generated by tools/spread.py (`make spread`), schematic blocks with the extracted out_core, "
-            f"{SAMPLES} fixed seeds a corner, node K held at zero injection (bench iq_open).\n\n")
+            f"{SAMPLES} fixed seeds a corner, node K held at zero injection (bench iq_open: Iq over 35-40 us of a "
+            f"power-up from 0 V). A run whose transient stopped was run again with a {FINE}s maximum step, "
+            "then also with the default pivot threshold (last column: reruns over every run of the corner, "
+            "block reruns too).\n\n")
     md.write_text(head + table(results))
     return 0
 
