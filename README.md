@@ -110,6 +110,8 @@ The drawn core (`make doc/out_core.png`):
 | `make test` | installs pytest, numpy and matplotlib from Debian's packages where missing, runs the short tests (pytest on `tests/`), builds the register's image and the drawn core, runs `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. CI runs `.ci/run`, which calls it. |
 | `make sim` | the drive bench at the typical corner through `signoff sim`, and `doc/drive.png` from its waveforms |
 | `make layout` | `build/gds/out_core.gds` from `layout/out_core.py`, printing each 40 mA strap's resistance and the area |
+| `make reg` | the register's two Icarus benches (`tools/regbench.py`): the frame bench against its reference model, and the reset test |
+| `make regflow` | the register through the stock OpenROAD flow to a routed block, timed at the slow and fast corners with a 5% derate (`tools/regflow.py`, run folder `build/regflow`) |
 | `make sweep` | the corner crossings (`signoff/sweep/crossings.toml`), recorded in `doc/sweep.md`; outside CI |
 | `make spread` | the open-loop quiescent spread and each block's share (`tools/spread.py`), in `doc/spread.md`; outside CI |
 | `make record` | 5 ms of drive, node K's injection at every crossing (`tools/record.py`), in `doc/record.md`; outside CI |
@@ -123,6 +125,8 @@ The drawn core (`make doc/out_core.png`):
   SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, as it does here.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (its OSDI models), Icarus Verilog 13 with
   ngspice's d_cosim (`ivlng`) for the register, and KLayout with the kit's PCells for the layout.
+- Yosys (with its built-in `read_slang`) and OpenROAD, through the stock OpenROAD-flow-scripts for
+  ihp-sg13g2 in `$FLOW_HOME`, for the register's flow.
 - Python 3 (Debian's `/usr/bin/python3`) with pytest, numpy and matplotlib, which `make` installs
   from Debian's packages when they are missing.
 
@@ -133,11 +137,14 @@ The drawn core (`make doc/out_core.png`):
   `pommel.spice` (with `pommel_open`, the same circuit with three loops brought out) and the
   register's hook-up `reg_cosim.spice`.
 - `layout/out_core.py`: the drawn output core (klayout.db with the kit's PCells).
-- `rtl/pommel_reg.sv`: the register (8-clock frames, applied on csn rising; reset to normal).
-- `benches/`: plain ngspice decks, one a bench; `supplies.inc` is the common set-up.
+- `rtl/pommel_reg.sv`: the register (8-clock frames, applied on csn rising; reset to normal), and
+  `rtl/pommel_reg.sdc`, its timing at a 10 MHz sclk.
+- `benches/`: plain ngspice decks, one a bench; `supplies.inc` is the common set-up. The register's
+  Icarus benches are `reg_tb.sv` (with its reference model `reg_model.sv`) and `reg_reset_tb.sv`.
 - `signoff/`: `pommel.limits.toml` (the locked limits, copied unchanged), `pommel.toml`,
   `out_core.toml`, `pending`; `sweep/` holds the configurations that run outside CI.
-- `tools/`: `netlist_rules.py`, `frame_pwl.py` (register frames for the mode benches),
+- `tools/`: `regbench.py` and `regflow.py` (the register's bench and flow commands),
+  `netlist_rules.py`, `frame_pwl.py` (register frames for the mode benches),
   `merge_fingers.py` (the extracted core's parallel fingers as one device each), `nodeset.py`,
   `spread.py`, `record.py`, `sweep_record.py`, `plot_drive.py`, `plot_layout.py`.
 - `doc/`: `design_review.rst` (the review's findings and what covers them), `failures.md`, and the
