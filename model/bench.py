@@ -21,6 +21,7 @@ DECKS = Path(__file__).resolve().parent / "decks"
 SEEDS = 16
 FREQUENCY = 100e3
 AMPLITUDE = 0.040
+IX = 22.5e-6
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
 
 
@@ -40,7 +41,7 @@ def spice(folder, deck, header="header.spice", text=None):
         status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
                                 stderr=subprocess.STDOUT).returncode
     text = log.read_text(errors="replace")
-    if status != 0 or re.search(r"^\s*Error\b|simulation\(s\) aborted|timestep too small", text,
+    if status != 0 or re.search(r"^\s*Error\b|simulation\(s\) aborted|timestep too small|is not available", text,
                                 re.M | re.I):
         raise BenchError(f"ngspice failed on {name}.sp (see {log})")
     return figures(text)
@@ -136,7 +137,8 @@ def main():
     noise = model.noise_uv(noise_frequency, columns[:, 0])
     density = float(np.interp(FREQUENCY, noise_frequency, columns[:, 0])) * 1e9
 
-    # mismatch samples
+    # mismatch samples, and the nominal blocks at rest
+    found_spread = spice(folder, "spread.sp")
     samples = []
     for seed in range(1, SEEDS + 1):
         name = f"header_mc{seed}.spice"
@@ -156,11 +158,13 @@ def main():
     thd_low = model.thd_pct(stage, outer, loop, AMPLITUDE, FREQUENCY / 10)
     _, injection, smaller = model.drive(stage, outer, loop, AMPLITUDE, FREQUENCY)
     iq, ik_rest = model.quiescent(stage, loop)
+    nominal_offset = loop.input_offset(need(found_spread, "ik_ua", "spread.sp") * 1e-6, IX)
     iq_open = model.quiescent(stage, loop, ik=0.0)[0]
-    iq_samples = np.array([model.closed_loop_iq(stage, loop, s[0] * 1e-3, s[1], s[2] * 1e-6)
+    iq_samples = np.array([model.closed_loop_iq(stage, loop, s[0] * 1e-3, s[1],
+                                                loop.input_offset(s[2] * 1e-6, IX) - nominal_offset)
                            for s in samples])
+    iq_low, iq_high = model.three_sigma(iq_samples)
     log_spread = np.std(np.log(iq_samples), ddof=1)
-    offset = samples[:, 3]
     pm, ugf = outer.margins()
 
     print(f"thd_pct = {thd_model:.5g}")
@@ -169,19 +173,21 @@ def main():
     print(f"thd_10k_pct = {thd_low:.5g}")
     print(f"iq_ma = {iq * 1e3:.5g}")
     print(f"iq_open_ma = {iq_open * 1e3:.5g}")
-    print(f"iq_low_ma = {(np.mean(iq_samples) - 3 * np.std(iq_samples, ddof=1)) * 1e3:.5g}")
-    print(f"iq_high_ma = {(np.mean(iq_samples) + 3 * np.std(iq_samples, ddof=1)) * 1e3:.5g}")
+    print(f"iq_low_ma = {iq_low * 1e3:.5g}")
+    print(f"iq_high_ma = {iq_high * 1e3:.5g}")
     print(f"iq_sigma_ln = {log_spread:.4g}")
     print(f"ik_rest_ua = {ik_rest * 1e6:.4g}")
     print(f"ik_drive_ua = {injection * 1e6:.4g}")
     print(f"ix_drive_ma = {smaller * 1e3:.4g}")
-    print(f"offset_mv = {abs(np.mean(offset)) + 3 * np.std(offset, ddof=1):.4g}")
+    print(f"offset_mv = {model.worst_offset(samples[:, 3]):.4g}")
     print(f"offset_sys_mv = {vos_systematic:.4g}")
     print(f"noise_uv = {noise:.4g}")
     print(f"noise_nv = {density:.4g}")
     print(f"pm_deg = {pm:.4g}")
     print(f"ugf_mhz = {ugf / 1e6:.4g}")
     print(f"loop_gain_100k = {abs(outer.loop_gain(FREQUENCY)):.4g}")
+    print(f"core_fit_error = {outer.core_error:.3g}")
+    print(f"stage_fit_error = {outer.stage_error:.3g}")
     print(f"cpu_s = {time.process_time() - started + children_cpu():.4g}")
 
 

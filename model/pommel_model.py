@@ -131,14 +131,18 @@ class Stage:
 
 # ---- cross-current loop -------------------------------------------------------
 class CrossLoop:
-    """xsense: Ik = Iauth tanh((Ix - <Isns>) / Iw) + Ioff, Isns = clip(K Ilo, 0, Iclip).
+    """xsense: Ik = Iauth tanh((Ix - <Isns>) / Iw) + Ioff, with Isns clipped at Iclip.
 
-    <Isns> is the cycle average that xsense's slow low-pass takes.
+    <Isns> is the average that xsense's slow low-pass takes. At rest it is
+    K Iq. Under a symmetric excitation the sense current is clipped over the
+    sink half and zero over the source half, so <Isns> = Iclip / 2; the
+    crossings hold a few percent of the cycle, and the loop's gain through
+    them is too small to set its state, so they are left out.
     """
 
     def __init__(self, isns, ik, v1):
-        live = isns < 0.95 * isns[np.argmax(v1)]
         self.clip = float(isns[np.argmax(v1)])
+        live = isns < 0.95 * self.clip
 
         def residual(p):
             return p[0] * np.tanh((p[1] - isns[live]) / p[2]) + p[3] - ik[live]
@@ -151,8 +155,13 @@ class CrossLoop:
     def injection(self, isns_average):
         return self.authority * np.tanh((self.ix - isns_average) / self.width) + self.offset
 
-    def average(self, sense, ilo):
-        return float(np.mean(np.clip(sense * ilo, 0, self.clip)))
+    def driven(self):
+        return self.injection(self.clip / 2)
+
+    def input_offset(self, ik, isns):
+        """The sense offset that moves the law's output to ik at isns (a sample's own offset)."""
+        share = np.clip((ik - self.offset) / self.authority, -0.999, 0.999)
+        return float(self.ix - self.width * np.arctanh(share) - isns)
 
 
 def quiescent(stage, loop, ik=None):
@@ -215,11 +224,15 @@ class OuterLoop:
 
     T = A G is the follower's loop gain at rest. Distortion made in the stage is
     reduced by 1 + A at each harmonic, since the stage's law already holds G.
+    The fits take 100 Hz to 20 MHz: the harmonics and the crossover lie there.
     """
 
+    BAND = (100.0, 20e6)
+
     def __init__(self, frequency, core, stage):
-        self.core, self.core_error = fit_response(frequency, core, poles=2, zeros=1)
-        self.stage, self.stage_error = fit_response(frequency, stage, poles=2, zeros=1)
+        pick = (frequency >= self.BAND[0]) & (frequency <= self.BAND[1])
+        self.core, self.core_error = fit_response(frequency[pick], core[pick], poles=3, zeros=1)
+        self.stage, self.stage_error = fit_response(frequency[pick], stage[pick], poles=2, zeros=1)
         self.loop = self.core * self.stage
 
     def core_gain(self, frequency):
@@ -239,8 +252,8 @@ def drive(stage, outer, loop, amplitude, frequency, ik=None, iterations=40):
 
     The stage's law gives r - out along the cycle; each harmonic k of it
     reaches out divided by 1 + A(jkw), and the coil turns out into current.
-    Unless Ik is given, the cross-current loop's state follows the cycle's
-    average sense current. Returns the coil current's harmonics 1..10, Ik,
+    Unless Ik is given, the cross-current loop holds its driven state.
+    Returns the coil current's harmonics 1..10, Ik,
     and the smaller device's largest current over the cycle.
     """
     n = np.arange(SAMPLES // 2 + 1)
@@ -248,7 +261,7 @@ def drive(stage, outer, loop, amplitude, frequency, ik=None, iterations=40):
     gain = outer.core_gain(np.maximum(n, 1) * frequency)
     spectrum = np.zeros(SAMPLES // 2 + 1, complex)
     spectrum[1] = -1j * amplitude * SAMPLES / 2
-    injection = quiescent(stage, loop)[1] if ik is None else ik
+    injection = loop.driven() if ik is None else ik
 
     for _ in range(iterations):
         current = np.fft.irfft(spectrum, SAMPLES)
@@ -260,15 +273,16 @@ def drive(stage, outer, loop, amplitude, frequency, ik=None, iterations=40):
         update[2:] = -harmonics[2:] / (1 + gain[2:]) / impedance[2:]
         settled = np.max(np.abs(update - spectrum)) < 1e-9 * SAMPLES
         spectrum = update
-        if ik is None:
-            ihi, ilo = stage.currents(delta, out, injection)
-            injection = loop.injection(loop.average(stage.sense, ilo))
         if settled:
             break
 
     ihi, ilo = stage.currents(delta, out, injection)
-    smaller = float(np.max(np.minimum(ihi, ilo)))
-    return spectrum[1:HARMONICS + 1] * 2 / SAMPLES, injection, smaller
+    return spectrum[1:HARMONICS + 1] * 2 / SAMPLES, injection, smaller_peak(ihi, ilo)
+
+
+def smaller_peak(ihi, ilo):
+    """The largest current of whichever device carries less, over the cycle."""
+    return float(np.max(np.minimum(ihi, ilo)))
 
 
 def thd_pct(stage, outer, loop, amplitude, frequency):
@@ -277,19 +291,34 @@ def thd_pct(stage, outer, loop, amplitude, frequency):
 
 
 # ---- quiescent spread ---------------------------------------------------------
-def closed_loop_iq(stage, loop, iq_open, sense, ik_offset):
-    """One sample's Iq with the loop closed, from its open-loop Iq, sense ratio and K offset.
+def closed_loop_iq(stage, loop, iq_open, sense, sense_offset):
+    """One sample's Iq with the loop closed, from its open-loop Iq, sense ratio and sense offset.
 
     The sample keeps the nominal stage's sensitivity of Iq to Ik.
     """
     nominal_open = quiescent(stage, loop, ik=0.0)[0]
-    limit = abs(loop.authority) + abs(loop.offset) + abs(ik_offset) + 1e-7
+    limit = abs(loop.authority) + abs(loop.offset) + 1e-7
 
     def iq_at(ik):
         return iq_open * quiescent(stage, loop, ik=ik)[0] / nominal_open
 
-    ik = brentq(lambda x: x - loop.injection(sense * iq_at(x)) - ik_offset, -limit, limit, xtol=1e-12)
+    ik = brentq(lambda x: x - loop.injection(sense * iq_at(x) + sense_offset), -limit, limit, xtol=1e-12)
     return iq_at(ik)
+
+
+def three_sigma(samples):
+    """Mean minus and plus three sample sigmas."""
+    samples = np.asarray(samples, float)
+    if samples.size < 2 or not np.all(np.isfinite(samples)):
+        raise ValueError("a spread needs two or more finite samples")
+    mean, sigma = np.mean(samples), np.std(samples, ddof=1)
+    return float(mean - 3 * sigma), float(mean + 3 * sigma)
+
+
+def worst_offset(samples):
+    """The offset bound of either sign: the larger magnitude of mean -+ 3 sigma."""
+    low, high = three_sigma(samples)
+    return max(abs(low), abs(high))
 
 
 def noise_uv(frequency, density, low=1e3, high=1e6):

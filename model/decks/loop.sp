@@ -39,7 +39,7 @@ Vmid   vmid  0 {vdd/2}
 op
 let vos_mv = (v(out) - v(inp))*1000
 echo "vos_sys_mv = $&vos_mv"
-ac dec 20 1 100meg
+ac dec 20 100 100meg
 wrdata loop_ac.txt v(r) v(out) v(inn)
 
 *---- output noise -------------------------------------------------------------
