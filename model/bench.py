@@ -98,6 +98,24 @@ def top_netlist():
     return found.group(0) + "\n"
 
 
+# ---- fit ----------------------------------------------------------------------
+def fitted(folder, vdd):
+    """The stage, cross-current loop and outer loop fitted to the block runs in folder."""
+    rk = need(figures((folder / "stage.log").read_text()), "rk_kohm", "stage.sp") * 1e3
+    _, columns = table(folder / "stage_sweep.txt", 10)
+    out, r, gh, rep, gl, repl, ihi, ivo, isns, ivd = columns.T
+    sweep = dict(out=out, r=r, gh=gh, rep=rep, gl=gl, repl=repl, ihi=ihi, iout=ivo - ivd, isns=isns)
+    stage = model.Stage(sweep, vdd, rk)
+
+    scale, columns = table(folder / "xsense_sweep.txt", 2)
+    loop = model.CrossLoop(scale, columns[:, 0], columns[:, 1])
+
+    frequency, columns = table(folder / "loop_ac.txt", 3, width=3)
+    r_ac, out_ac, inn_ac = columns.T
+    outer = model.OuterLoop(frequency, r_ac / -inn_ac, out_ac / r_ac)
+    return stage, loop, outer
+
+
 # ---- bench --------------------------------------------------------------------
 def main():
     started = time.process_time()
@@ -112,27 +130,14 @@ def main():
     shutil.copy(ROOT / "benches" / "nodeset_open.inc", folder / "nodeset_open.inc")
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # stage law
+    # block runs
     found = spice(folder, "stage.sp")
-    rk = need(found, "rk_kohm", "stage.sp") * 1e3
     vk = need(found, "gh_rest_v", "stage.sp")
-    _, columns = table(folder / "stage_sweep.txt", 10)
-    out, r, gh, rep, gl, repl, ihi, ivo, isns, ivd = columns.T
-    sweep = dict(out=out, r=r, gh=gh, rep=rep, gl=gl, repl=repl, ihi=ihi, iout=ivo - ivd, isns=isns)
-    stage = model.Stage(sweep, vdd, rk)
     (folder / "levels.inc").write_text(f".param vk={vk:.6f}\n")
-
-    # cross-current loop
     spice(folder, "xsense.sp")
-    scale, columns = table(folder / "xsense_sweep.txt", 2)
-    loop = model.CrossLoop(scale, columns[:, 0], columns[:, 1])
-
-    # outer loop and noise
     found = spice(folder, "loop.sp")
     vos_systematic = need(found, "vos_sys_mv", "loop.sp")
-    frequency, columns = table(folder / "loop_ac.txt", 3, width=3)
-    r_ac, out_ac, inn_ac = columns.T
-    outer = model.OuterLoop(frequency, r_ac / -inn_ac, out_ac / r_ac)
+    stage, loop, outer = fitted(folder, vdd)
     noise_frequency, columns = table(folder / "loop_noise.txt", 1)
     noise = model.noise_uv(noise_frequency, columns[:, 0])
     density = float(np.interp(FREQUENCY, noise_frequency, columns[:, 0])) * 1e9

@@ -247,14 +247,14 @@ class OuterLoop:
 
 
 # ---- distortion ---------------------------------------------------------------
-def drive(stage, outer, loop, amplitude, frequency, ik=None, iterations=40):
+def drive(stage, outer, loop, amplitude, frequency, ik=None, count=HARMONICS, iterations=40):
     """Coil current under a sine asking amplitude (A peak) at frequency, by harmonic balance.
 
     The stage's law gives r - out along the cycle; each harmonic k of it
     reaches out divided by 1 + A(jkw), and the coil turns out into current.
     Unless Ik is given, the cross-current loop holds its driven state.
-    Returns the coil current's harmonics 1..10, Ik,
-    and the smaller device's largest current over the cycle.
+    Returns the coil current's harmonics 1..count, Ik, and the smaller
+    device's largest current over the cycle.
     """
     n = np.arange(SAMPLES // 2 + 1)
     impedance = coil_impedance(np.maximum(n, 1) * frequency)
@@ -277,7 +277,7 @@ def drive(stage, outer, loop, amplitude, frequency, ik=None, iterations=40):
             break
 
     ihi, ilo = stage.currents(delta, out, injection)
-    return spectrum[1:HARMONICS + 1] * 2 / SAMPLES, injection, smaller_peak(ihi, ilo)
+    return spectrum[1:count + 1] * 2 / SAMPLES, injection, smaller_peak(ihi, ilo)
 
 
 def smaller_peak(ihi, ilo):
