@@ -72,11 +72,13 @@ class Stage:
     """The totem pole with its two replica-biased floating buffers.
 
     With delta = r - out and the output level out:
-      upper gate  gh - out = delta + Vrep(g) + g,   g = Bhi(delta) + Rk Ik
-      lower gate  gl       = Vrepl(h) + h,          h = Blo(-delta)
+      upper gate  gh - out = delta + Vrep(delta) + Bhi(delta) + Rk Ik
+      lower gate  gl       = Vrepl(-delta) + Blo(-delta)
       output      I = Ihi(gh - out, vdd - out) - Ilo(gl, out)
-    Vrep and Vrepl are the replicas' Vgs, which rise with the summer current
-    each replica takes; Bhi and Blo are the buffers' gains; Rk is node K's
+    Bhi and Blo are the buffers' laws (gain Av near zero, bending at large
+    inputs). Vrep and Vrepl are the replicas' Vgs, which move with the summer
+    current each replica takes, so they too follow the buffer's input. Each is a
+    polynomial in its input with a tilt in the output level. Rk is node K's
     transresistance, through which the cross-current loop's Ik moves mhi's gate.
     """
 
@@ -95,10 +97,13 @@ class Stage:
         self.lower_gain = fit_surface(-delta[live], level[live], (gl - repl)[live])
         self.lower_replica = fit_surface(-delta[live], level[live], repl[live])
         self.gl_floor = float(np.min(gl))
+        ilo = ihi - iout
         self.upper = Device(gh - out, vdd - out, ihi)
-        self.lower = Device(gl, out, ihi - iout)
-        self.sense = float(np.median(sweep["isns"][useful & (ihi - iout > 1e-4) & (ihi - iout < 1e-3)]
-                                     / (ihi - iout)[useful & (ihi - iout > 1e-4) & (ihi - iout < 1e-3)]))
+        self.lower = Device(gl, out, ilo)
+
+        # sense ratio where the clip leaves it alone
+        quiet = (ilo > 1e-4) & (ilo < 1e-3)
+        self.sense = float(np.median(sweep["isns"][quiet] / ilo[quiet]))
 
     def gates(self, delta, out, ik=0.0):
         level = out - self.vmid
@@ -126,7 +131,10 @@ class Stage:
             above = self.output(mid, out, ik) > current
             high = np.where(above, mid, high)
             low = np.where(above, low, mid)
-        return (low + high) / 2
+        delta = (low + high) / 2
+        if np.any(delta < -0.399) or np.any(delta > 0.599):
+            raise ValueError("the stage's law does not reach the asked current")
+        return delta
 
 
 # ---- cross-current loop -------------------------------------------------------
@@ -242,8 +250,8 @@ class OuterLoop:
         return np.asarray(self.loop(2j * np.pi * np.asarray(frequency, float)))
 
     def margins(self):
-        gm, pm, _, wpc, wgc, _ = control.stability_margins(self.loop, returnall=False)
-        return pm, wgc / (2 * np.pi)
+        _, pm, _, _, crossover, _ = control.stability_margins(self.loop, returnall=False)
+        return pm, crossover / (2 * np.pi)
 
 
 # ---- distortion ---------------------------------------------------------------
@@ -275,6 +283,8 @@ def drive(stage, outer, loop, amplitude, frequency, ik=None, count=HARMONICS, it
         spectrum = update
         if settled:
             break
+    else:
+        raise ValueError(f"the harmonic balance did not settle at {frequency:g} Hz")
 
     ihi, ilo = stage.currents(delta, out, injection)
     return spectrum[1:count + 1] * 2 / SAMPLES, injection, smaller_peak(ihi, ilo)

@@ -181,3 +181,43 @@ def test_mismatch_header():
 def test_failed_run_fails(tmp_path):
     with pytest.raises(bench.BenchError):
         bench.spice(tmp_path, "model_broken.sp", text=(CASES / "model_broken.sp").read_text())
+
+
+# ---- harmonic balance ---------------------------------------------------------
+class CubicStage:
+    """A stage whose r - out is c I^3, with both devices at 1 mA."""
+    vmid = 0.9
+
+    def __init__(self, c):
+        self.c = c
+
+    def delta_for(self, current, out, ik=0.0):
+        return self.c * np.asarray(current) ** 3
+
+    def currents(self, delta, out, ik=0.0):
+        return np.full(np.shape(delta), 1e-3), np.full(np.shape(delta), 1e-3)
+
+
+class FlatLoop:
+    def __init__(self, gain):
+        self.gain = gain
+
+    def core_gain(self, frequency):
+        return np.full(np.shape(frequency), self.gain, complex)
+
+
+class Idle:
+    def driven(self):
+        return 0.0
+
+
+def test_drive_known_third_harmonic():
+    # c I^3 with I = Ipk sin holds c Ipk^3 / 4 at 3f, reduced by 1 + A and turned into current by the coil
+    c, peak, gain = 2e3, 0.04, 50.0
+    lines, _, _ = model.drive(CubicStage(c), FlatLoop(gain), Idle(), peak, F0)
+    expected = c * peak ** 3 / 4 / (1 + gain) / abs(model.coil_impedance(3 * F0))
+    assert abs(lines[0]) == pytest.approx(peak, rel=1e-6)
+    assert abs(lines[2]) == pytest.approx(expected, rel=0.02)
+    assert abs(lines[1]) < 1e-3 * expected
+    doubled, _, _ = model.drive(CubicStage(2 * c), FlatLoop(gain), Idle(), peak, F0)
+    assert abs(doubled[2]) / abs(lines[2]) == pytest.approx(2, rel=0.02)
