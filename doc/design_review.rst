@@ -124,7 +124,8 @@ for none, and what covers it.
      - A signed THD error passes a model that reads far too low
      - major
      - the model bench prints the absolute relative error
-     - pending with the model (``model_bench``)
+     - row ``model_agreement``; tests of a model reading high and low
+       (``tests/test_model.py``)
    * - D1
      - A hold keyed to the sense current latches Iq low after a source half
      - serious

@@ -186,6 +186,8 @@ def main():
     print(f"ix_drive_ma = {smaller * 1e3:.4g}")
     print(f"offset_mv = {model.worst_offset(samples[:, 3]):.4g}")
     print(f"offset_sys_mv = {vos_systematic:.4g}")
+    print("output noise: an estimate from .noise of core_amp, buf_hi and out_core as a follower at rest,"
+          " 1 kHz to 1 MHz (noise_uv, rms) and at 100 kHz (noise_nv, per root hertz)")
     print(f"noise_uv = {noise:.4g}")
     print(f"noise_nv = {density:.4g}")
     print(f"pm_deg = {pm:.4g}")

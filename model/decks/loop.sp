@@ -11,6 +11,8 @@
 .include cells.spice
 
 *---- supplies and bias --------------------------------------------------------
+* Each block's 10 uA comes from an ideal sink here, as in a block testbench;
+* the driver's own benches take it from the bias block.
 Vdd    vdd   0 {vdd}
 Vbuf   vbuf  0 {vbuf}
 Vapd   vdd   pvdd 0
@@ -24,8 +26,8 @@ Vin    inp   0 dc {vdd/2} ac 0
 Xcore  inp inn r ibc 0 vbuf 0 core_amp
 Xhi    r out rep gh xk ibh 0 vbuf 0 buf_hi
 Xoc    out out r rep gh isns ibl 0 vdd vbuf 0 pvdd pvss out_core
-Eisns  isns  0 out 0 1
-Cr     r     0 100f
+Eisns  isns  0 out 0 1                      ; xsense's cascode: sense drain at V(out)
+Cr     r     0 100f                         ; the top's wire estimates
 Cgh    gh    0 50f
 Vinj   inn   out dc 0 ac 1
 

@@ -11,6 +11,8 @@
 .include levels.inc
 
 *---- supplies and bias --------------------------------------------------------
+* Each block's 10 uA comes from an ideal sink here, as in a block testbench;
+* the driver's own benches take it from the bias block.
 Vdd    vdd   0 {vdd}
 Vbuf   vbuf  0 {vbuf}
 Vapd   vdd   pvdd 0
@@ -23,7 +25,7 @@ Iibc   ibc   0 10u
 *---- stage --------------------------------------------------------------------
 Xhi    r out rep gh xk ibh 0 vbuf 0 buf_hi
 Xoc    out out r rep gh isns ibl 0 vdd vbuf 0 pvdd pvss out_core
-Eisns  snsh  0 out 0 1
+Eisns  snsh  0 out 0 1                      ; xsense's cascode: sense drain at V(out)
 Vsns   snsh  isns 0
 Vr     r     0 {vdd/2}
 Ik     0     xk 0

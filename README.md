@@ -112,6 +112,7 @@ The drawn core (`make doc/out_core.png`):
 | `make layout` | `build/gds/out_core.gds` from `layout/out_core.py`, printing each 40 mA strap's resistance and the area |
 | `make sweep` | the corner crossings (`signoff/sweep/crossings.toml`), recorded in `doc/sweep.md`; outside CI |
 | `make spread` | the open-loop quiescent spread and each block's share (`tools/spread.py`), in `doc/spread.md`; outside CI |
+| `make thd` | the model bench at the typical corner, then the model's THD against amplitude and frequency and its spectrum to the 40th harmonic (`model/record.py`), in `doc/thd.md` and `doc/thd.png`; outside CI |
 | `make record` | 5 ms of drive, node K's injection at every crossing (`tools/record.py`), in `doc/record.md`; outside CI |
 | `make nodeset` | the driver's node voltages at tt at -40, 0 and +40 mA (bench `nodes`), written as the benches' starting guesses (`tools/nodeset.py`); outside CI, rerun after a circuit change |
 
@@ -125,6 +126,8 @@ The drawn core (`make doc/out_core.png`):
   ngspice's d_cosim (`ivlng`) for the register, and KLayout with the kit's PCells for the layout.
 - Python 3 (Debian's `/usr/bin/python3`) with pytest, numpy and matplotlib, which `make` installs
   from Debian's packages when they are missing.
+- The model also imports scipy (Debian's python3-scipy) and python-control (`control` from PyPI,
+  0.10.2), which `make deps` installs with the others.
 
 ## 5. Layout of the project
 
@@ -137,6 +140,8 @@ The drawn core (`make doc/out_core.png`):
 - `benches/`: plain ngspice decks, one a bench; `supplies.inc` is the common set-up.
 - `signoff/`: `pommel.limits.toml` (the locked limits, copied unchanged), `pommel.toml`,
   `out_core.toml`, `pending`; `sweep/` holds the configurations that run outside CI.
+- `model/`: the Python model (`pommel_model.py`), its THD measurement (`spectrum.py`), the command
+  bench `model` (`bench.py`) with its block decks in `model/decks/`, and `record.py` for `make thd`.
 - `tools/`: `netlist_rules.py`, `frame_pwl.py` (register frames for the mode benches),
   `merge_fingers.py` (the extracted core's parallel fingers as one device each), `nodeset.py`,
   `spread.py`, `record.py`, `sweep_record.py`, `plot_drive.py`, `plot_layout.py`.
