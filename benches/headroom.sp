@@ -18,7 +18,10 @@ Iload  ld    0 pwl(0 0 2u 40m 19.95u 40m 20u -40m)
 .option method=gear reltol=1e-4
 .control
 save v(out) v(vdd) i(vaload) v(xdut.xo.gh) v(xdut.oi) v(xdut.xo.xoc.gl)
+save all
 tran 10n 40u 0 20n
+* every node, for the terminal voltages of every hv device (tools/stress.py)
+write stress.raw
 let dsrc = (v(vdd) - v(out))*1000
 let dsnk = v(out)*1000
 let iload = i(vaload)*1000

@@ -19,7 +19,10 @@ Rcoil  coil  far 10
 Vfar   far   0 pwl(0 {vdd/2} 32u {vdd/2} 33u 0 37u 0 38u {vdd} 42u {vdd} 43u {vdd/2})
 .control
 save v(out) v(vdd) i(lcoil) i(vapd) i(vaps) v(xdut.xo.gh) v(xdut.oi) v(xdut.xo.xoc.gl)
+save all
 tran 10n 80u 0 20n
+* every node, for the terminal voltages of every hv device (tools/stress.py)
+write stress.raw
 meas tran out_min_v min v(out) from=23.4u to=31u
 meas tran out_max_v max v(out) from=68.4u to=80u
 meas tran vdd_v avg v(vdd) from=68.4u to=80u

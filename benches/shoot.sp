@@ -53,7 +53,10 @@ meas tran ik_up_ua find ik at=tz_up
 let dk_dn_ua = ik_dn_ua - ik_q_ua
 let dk_up_ua = ik_up_ua - ik_q_ua
 
-*---- slew of the core and the upper gate (design review R14) ------------------
+*---- fastest movement of r and of the upper gate ------------------------------
+* Both peak at an edge's start, where r takes the input's step through the
+* Miller capacitor and gh follows it, so they are not the core's slew nor the
+* gate's limit; the slew bench measures those (design review R14).
 let sr = abs(deriv(v(xdut.xo.r)))/1e6
 let sg = abs(deriv(v(xdut.xo.gh)))/1e6
 meas tran core_slew_vus max sr from=60u to=113u

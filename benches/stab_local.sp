@@ -4,6 +4,11 @@
 * AC amplitude is 1 in one AC run and 0 in the other. Each sense input is a gate, so T = -v(oi)/v(fb).
 * Prints pm_hi_deg (buf_hi and mhi) and pm_lo_deg (buf_lo and mlo):
 * 180 where the loop gain stays under 1 at every frequency (no crossover: no ringing possible).
+* The margin is read where the gain last falls through 1: below the outer loop's bandwidth the
+* outer loop holds out, so the gain rises through 1 first, where the phase says nothing of ringing.
+* The phase is continuous and may pass 180 deg there: it is taken back into -180..180 deg.
+* A transient then steps each injection by 5 mV (buf_hi's at 0.3 us, buf_lo's at 1.3 us) and
+* writes v(oi) for tools/overshoot.py, which prints overshoot_hi_pct and overshoot_lo_pct.
 .param iout_ma=0
 .include ../spice/pommel.spice
 .include supplies.inc
@@ -13,8 +18,8 @@ Vitst  itest 0 0.9
 Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi fbh fbl xk xk 0 0 pommel_open
 Lcoil  out   coil 10u
 Rcoil  coil  vmid 10
-Vinh   fbh   oi dc 0 ac 1
-Vinl   fbl   oi dc 0 ac 0
+Vinh   fbh   oi dc 0 ac 1 pwl(0 0 0.3u 0 0.301u 5m)
+Vinl   fbl   oi dc 0 ac 0 pwl(0 0 1.3u 0 1.301u 5m)
 * starting guesses: the driver's nodes at tt at this load (generated, `make nodeset`)
 .param vout0={vdd/2 + iout_ma*0.01}
 .include nodeset_open.inc
@@ -28,9 +33,9 @@ meas ac thmax max thdb
 if thmax < 0
   let pm_hi_deg = 180
 else
-  meas ac ugf_hi when thdb=0
+  meas ac ugf_hi when thdb=0 fall=last
   meas ac ph_hi find thph at=ugf_hi
-  let pm_hi_deg = 180 - abs(ph_hi)
+  let pm_hi_deg = 180 - abs(ph_hi - 360*floor((ph_hi + 180)/360))
 end
 print pm_hi_deg
 * reset: the second operating point is the same computation as the first, not one started from
@@ -46,9 +51,14 @@ meas ac tlmax max tldb
 if tlmax < 0
   let pm_lo_deg = 180
 else
-  meas ac ugf_lo when tldb=0
+  meas ac ugf_lo when tldb=0 fall=last
   meas ac ph_lo find tlph at=ugf_lo
-  let pm_lo_deg = 180 - abs(ph_lo)
+  let pm_lo_deg = 180 - abs(ph_lo - 360*floor((ph_lo + 180)/360))
 end
 print pm_lo_deg
+
+*---- small steps --------------------------------------------------------------
+reset
+tran 0.5n 2.3u 0 1n
+wrdata step.txt v(oi)
 .endc

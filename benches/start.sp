@@ -35,7 +35,10 @@ Vmark  mark  0 pwl(0 0 {t_drv} 0 {t_drv+1n} 1)
 Rmark  mark  0 1meg
 .control
 save v(mark) i(vacoil) i(vapd) i(vaps) v(xdut.xo.gh) v(xdut.oi) v(xdut.xo.xoc.gl)
+save all
 tran 20n 190u 0 50n
+* every node, for the terminal voltages of every hv device (tools/stress.py)
+write stress.raw
 let icoil = i(vacoil)*1000
 let outp = abs(icoil - 20) gt 2
 let outn = abs(icoil + 20) gt 2

@@ -55,8 +55,9 @@ for none, and what covers it.
      - Gate and device stress above the kit's 3.0 V card limits
      - major
      - power-gate Vgs held by design; a clamp on mlo's gate
-     - rows ``stress_gate_*``; every hv device's stress is not printed yet
-       (pending ``stress_all``)
+     - rows ``stress_gate_*``, met; rows ``stress_all_*`` (every hv device,
+       tools/stress.py): missed at ff_cold in hiz (3.93 V, a gate coupled
+       under vss), start and absent (3.79 V) and headroom (3.604 V), pending
    * - R5
      - hiz winds up the core and node K; exit shoot-through; leakage
      - major
@@ -107,14 +108,17 @@ for none, and what covers it.
    * - R14
      - Gate slew against core slew; supply budget
      - minor
-     - none yet: the core still slews faster than a third of the gate
-     - shoot prints both slews; row ``supply_current``; pending ``slew_ratio``
+     - none needed: buf_hi forces mhi's gate at 17.5-21.8 V/us, the core slews
+       r at 1.60-2.34 V/us
+     - bench ``slew``, row ``slew_ratio`` (0.086-0.110 against 1/3), met; row
+       ``supply_current``
    * - R15
      - A ringing local loop still shows a good margin at inn
      - major
      - each buffer's loop is opened at its sense of out
-     - rows ``local_pm_hi``, ``local_pm_lo``; overshoot pending
-       (``local_overshoot``)
+     - rows ``local_pm_hi``, ``local_pm_lo`` (read at the last falling
+       crossing: buf_lo's loop at -40 mA misses 45 deg at tt, ss_cold,
+       ss_skew and ff_cold, 31.3 deg worst, pending), ``local_overshoot_hi``, ``local_overshoot_lo``
    * - S1
      - start passes a driver that never starts
      - major

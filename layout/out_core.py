@@ -4,7 +4,7 @@
 import os
 import klayout.db as db
 
-#---- buf_lo devices (sizes of spice/buf_lo.spice) -----------------------------
+#---- buf_lo devices (sizes of spice/buf_lo.spice and its buf_ota) -------------
 # name    d      g      s      b      w    l     ng
 PMOS = [
     ("Mi1",  "hizb", "hiz",  "vbuf", "vbuf", 2,   0.4, 1),

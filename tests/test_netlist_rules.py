@@ -64,3 +64,19 @@ def test_project_netlists_keep_the_rules():
     files = sorted((ROOT / "spice").glob("*.spice"))
     assert len(files) >= 9
     assert netlist_rules.check(files) == []
+
+
+def test_parameter_lengths_held_at_every_instance():
+    found = netlist_rules.check([CASES / "rules_params.spice", CASES / "rules_pair.spice"])
+    assert len(found) == 1 and "XM1: l = {ll} is under the kit's hv minimum" in found[0]
+    assert netlist_rules.check([CASES / "rules_pair.spice"]) == []
+    assert netlist_rules.value("{2*ll}", {"ll": "0.2u"}) == pytest.approx(0.4e-6)
+    assert netlist_rules.value("{ll/4}", {"ll": "2u"}) == pytest.approx(0.5e-6)
+    assert netlist_rules.value("3u", {}) == pytest.approx(3e-6)
+
+
+def test_unbound_or_garbled_parameter_fails():
+    with pytest.raises(netlist_rules.RuleError):
+        faults("rules_unbound.spice")
+    with pytest.raises(netlist_rules.RuleError):
+        netlist_rules.value("{ll; import os}", {"ll": "1u"})

@@ -3,7 +3,8 @@
 Every leaf cell of pommel-drive is transistors and the kit's passives, with no ideal element:
   - each file holds one .subckt, named as the file (buf_lo is out_core's second file);
   - its elements are X instances of the kit's devices or of the project's own subcircuits;
-  - every MOS on vdd and vbuf is sg13_hv (NMOS L >= 0.45 um, PMOS L >= 0.40 um); sg13_lv devices
+  - every MOS on vdd and vbuf is sg13_hv (NMOS L >= 0.45 um, PMOS L >= 0.40 um), a length given
+    as a subcircuit parameter held at its default and at every instance's value; sg13_lv devices
     stand only in lvlshift, on vddl, with no terminal on vbuf or on a node that an hv device drives
     from vbuf.
 The top (pommel.spice, with the register's hook-up reg_cosim.spice) holds only X instances, kit wire
@@ -51,9 +52,35 @@ def lines(path):
     return out
 
 
+def value(text, bindings):
+    """A number, or a {expression} of numbers and parameter names under one set of bindings."""
+    text = text.strip().lower()
+    if not text.startswith("{"):
+        return number(text)
+    if not text.endswith("}"):
+        raise RuleError(f"unclosed expression: {text!r}")
+
+    def operand(match):
+        word = match[0]
+        if word[0].isalpha() or word[0] == "_":
+            if word not in bindings:
+                raise RuleError(f"parameter {word} has no value in {text!r}")
+            return repr(number(bindings[word]))
+        return repr(number(word))
+
+    body = re.sub(r"[a-z_][a-z0-9_]*|\d*\.?\d+(?:e[-+]?\d+)?(?:meg|[fpnumk])?", operand, text[1:-1])
+    if not re.fullmatch(r"[\d.e+\-*/() ]*", body):
+        raise RuleError(f"not an arithmetic expression: {text!r}")
+    try:
+        return float(eval(body, {"__builtins__": {}}))  # digits and operators only, checked above
+    except (SyntaxError, ZeroDivisionError) as error:
+        raise RuleError(f"can't evaluate {text!r}: {error}") from error
+
+
 def subcircuits(path):
-    """{name: (ports, [element words])} of every .subckt in the file; top-level lines under ''."""
-    found, current = {"": ([], [])}, ""
+    """{name: (ports, [element words], {parameter: default})} of every .subckt in the file;
+    top-level lines under ''."""
+    found, current = {"": ([], [], {})}, ""
     for line in lines(path):
         words = line.split()
         key = words[0].lower()
@@ -61,7 +88,14 @@ def subcircuits(path):
             if current:
                 raise RuleError(f"{path}: .subckt {words[1]} inside {current}")
             current = words[1]
-            found[current] = ([w for w in words[2:] if "=" not in w], [])
+            ports, defaults = [], {}
+            for w in words[2:]:
+                if "=" in w:
+                    name, _, default = w.lower().partition("=")
+                    defaults[name] = default
+                elif w.lower() != "params:" and not defaults:
+                    ports.append(w)
+            found[current] = (ports, [], defaults)
         elif key == ".ends":
             if not current:
                 raise RuleError(f"{path}: .ends without .subckt")
@@ -73,12 +107,27 @@ def subcircuits(path):
     return found
 
 
+def bindings_of(circuits):
+    """{cell: [parameter bindings]}: its defaults, overridden by each instance's own values."""
+    defaults = {name.lower(): parts[2] for c in circuits.values() for name, parts in c.items() if name}
+    uses = {name: [] for name in defaults}
+    for c in circuits.values():
+        for _, elements, _ in c.values():
+            for words in elements:
+                plain = [w for w in words[1:] if "=" not in w]
+                if words[0][0] in "Xx" and plain and plain[-1].lower() in uses:
+                    given = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+                    uses[plain[-1].lower()].append({**defaults[plain[-1].lower()], **given})
+    return {name: uses[name] or [defaults[name]] for name in defaults}
+
+
 def check(paths):
     """The faults of the files, one string each; an unreadable file raises RuleError."""
     faults, circuits = [], {}
     for path in paths:
         circuits[Path(path)] = subcircuits(path)
     own = {name.lower() for parts in circuits.values() for name in parts if name}
+    bindings = bindings_of(circuits)
     for path, parts in circuits.items():
         top = path.stem in TOP_FILES
         names = [name for name in parts if name]
@@ -88,13 +137,13 @@ def check(paths):
             faults.append(f"{path.name}: {len(names)} subcircuits, one expected")
         if not top and names and names[0] != path.stem:
             faults.append(f"{path.name}: .subckt {names[0]} is not named as its file")
-        for name, (_, elements) in parts.items():
+        for name, (_, elements, _) in parts.items():
             for words in elements:
-                faults += element_faults(path.name, name, words, own, top)
+                faults += element_faults(path.name, name, words, own, top, bindings.get(name.lower(), [{}]))
     return faults
 
 
-def element_faults(file, cell, words, own, top):
+def element_faults(file, cell, words, own, top, bindings=({},)):
     first = words[0]
     where = f"{file}: {cell or 'top level'}: {first}"
     if first.startswith("."):
@@ -121,7 +170,7 @@ def element_faults(file, cell, words, own, top):
     if model in MIN_L:
         if "l" not in values:
             faults.append(f"{where}: no l")
-        elif number(values["l"]) < MIN_L[model] - 1e-12:
+        elif min(value(values["l"], b) for b in bindings) < MIN_L[model] - 1e-12:
             faults.append(f"{where}: l = {values['l']} is under the kit's hv minimum")
         if any(key in values for key in ("as", "ad", "ps", "pd")):
             faults.append(f"{where}: junction sizes given; leave them to the kit (w, ng)")

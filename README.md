@@ -129,7 +129,9 @@ The drawn core (`make doc/out_core.png`):
 ## 5. Layout of the project
 
 - `spice/`: one block a file, with the reason for each size beside the device. Leaf cells:
-  `core_amp`, `buf_hi`, `out_core` (with `buf_lo.spice`), `xsense`, `bias`, `lvlshift`; the top
+  `core_amp`, `buf_hi`, `out_core` (with `buf_lo.spice`), `xsense`, `bias`, `lvlshift`, and
+  `buf_ota`, the transconductor of both buffers, whose differing sizes each buffer gives as
+  parameters with their reasons; the top
   `pommel.spice` (with `pommel_open`, the same circuit with three loops brought out) and the
   register's hook-up `reg_cosim.spice`.
 - `layout/out_core.py`: the drawn output core (klayout.db with the kit's PCells).
@@ -138,6 +140,8 @@ The drawn core (`make doc/out_core.png`):
 - `signoff/`: `pommel.limits.toml` (the locked limits, copied unchanged), `pommel.toml`,
   `out_core.toml`, `pending`; `sweep/` holds the configurations that run outside CI.
 - `tools/`: `netlist_rules.py`, `frame_pwl.py` (register frames for the mode benches),
+  `stress.py` (the largest |Vgs|, |Vgd| and |Vds| of every hv device, after headroom, start,
+  absent and hiz), `overshoot.py` (the buffer loops' small-step overshoot, after stab_local),
   `merge_fingers.py` (the extracted core's parallel fingers as one device each), `nodeset.py`,
   `spread.py`, `record.py`, `sweep_record.py`, `plot_drive.py`, `plot_layout.py`.
 - `doc/`: `design_review.rst` (the review's findings and what covers them), `failures.md`, and the

@@ -159,7 +159,7 @@ from the schematic (transistor-level netlists of spice/, the kit's models), in t
 - xsense injects half scale into K (Ix/2 against half the sense current) through a 100 kHz pole,
   and its clamp sits in the sense path's source, not on the copy.
 
-## One transconductor cell for both buffers (undone)
+## One transconductor cell for both buffers (first try, undone)
 - What: buf_hi and buf_lo hold the same 24-line transconductor. Moved into one cell, buf_ota, the
   circuit was unchanged (drive, iq and shoot at tt gave the same figures), but the whole sign-off run
   lost stab_local at ss_cold, -40 mA: "Transient op failed, timestep too small".
@@ -269,3 +269,60 @@ from the schematic (transistor-level netlists of spice/, the kit's models), in t
   before its second loop so that both operating points are one computation. Six cases that had
   stopped passed; one crossing still stops (signoff/pending). This is a solver aid, and a run that
   stops is listed by signoff as not measured, never passed.
+
+## One transconductor cell for both buffers (second try)
+- What: since the first try the two copies had parted in eight sizes (buf_lo's degeneration at
+  8.1 kOhm, its loads at 40u/2u, its cascode and bias diodes) from the sink-headroom and ringing
+  fixes above, so one cell, buf_ota, takes those sizes as parameters, each buffer giving its own
+  with the reasons. Its first run stopped every deck at once: ".nodeset syntax error" on
+  v(xdut.xo.xhi.db), a node that the nodeset files named and the new netlist no longer had.
+- Cause: ngspice passes over a nodeset of a missing node only when its value is a number, and
+  these values are expressions in nodeset_u. tools/netlist_rules.py could not read `l={ll}` either.
+- Fix: the lines of buf_hi's old inner nodes were taken out of both nodeset files and `make
+  nodeset` was run on the new netlist; netlist_rules.py evaluates a parameter length at the cell's
+  default and at every instance's value. Signoff's LVS of out_core matches with buf_ota in its
+  schematic. headroom at the five corners and iq at tt gave the same figures to five digits as
+  before, shoot at tt the same within 0.4 % (0.343 against 0.344 mA after a sinking DC load),
+  and stab_local at the five corners found every operating point. Since out_core is simulated
+  from its layout, only buf_hi's netlist changed in the whole-driver runs.
+
+## Stress of every hv device (design review R4)
+- What: tools/stress.py, after headroom, start, absent and hiz, found hv devices above the plan's
+  3.6 V. In hiz at ff_cold buf_hi's output PMOS XMpo carries 3.93 V (Vds and Vgd: gh 0.33 V under
+  vss while its gate pd sits at vbuf, 48.1 us, just after the hiz exit, when out falls 1 V in
+  17 ns as mlo's gate overshoots), and buf_lo's summer switch XMsp 3.81 V Vgs (its source sm
+  0.21 V under vss while hiz holds its gate at vbuf, 33 us, where the bench's coil pulls out from
+  0.9 V to 0 V). The same events give 3.62 V at tt and 3.29-3.35 V at the slow corners. In
+  start at ff_cold (orders 1 and 3) buf_lo's hiz inverter carries 3.79 V: its output hizb kicks
+  0.19 V above vbuf as holdg rises at the power-down, when vdd falls under its threshold; absent
+  gives the same with vddl absent, and 3.77 V on xsense's sense copy XMpf with vdd absent. In
+  headroom at ff_cold core_amp's hiz inverter XMIP carries 3.604 V: hold dips 3.9 mV under vss
+  at the load's reversal, as out falls 1.1 V in 10 ns.
+- Cause: nodes held only by a ramp resistor or a small logic gate are pushed past a rail by fast
+  edges (of out, or of the hold line), while the device's other terminal sits at the other rail,
+  and vbuf is at 3.6 V at ff_cold.
+- Fix: none yet; the rows that miss stand in signoff/pending.
+
+## The local loops' phase margin was read at the wrong crossing
+- What: stab_local read each buffer loop's margin where its gain first crossed 1. With the outer
+  loop closed the gain rises through 1 (the outer loop holds out at low frequency) and falls
+  through it again above ten megahertz: at tt and +40 mA buf_hi's loop read 112.5 deg at 4.9 MHz,
+  where the phase was +67 deg, and has 61.7 deg at its falling crossing (15.3 MHz). Read there,
+  buf_lo's loop at -40 mA has 39.4 deg at tt, 39.9 at ss_cold, 43.5 at ss_skew and 31.3 at
+  ff_cold (closed-loop peak 1.66 at 15 MHz at tt), under the row's 45 deg, while its
+  small-step overshoot stays at 0.5-10 %.
+- Cause: the measure took the first crossing, and the continuous phase passes 180 deg near
+  10 MHz in buf_lo's loop, so 180 - |phase| gave a negative margin there.
+- Fix: the margin is read at the last falling crossing with the phase taken back into -180..180
+  deg. The misses of local_pm_lo stand in signoff/pending; the overshoot rows hold the ringing.
+
+## Slew ratio: the figures compared were not slews
+- What: shoot's core_slew_vus and gate_slew_vus (8.5 and 8.1 V/us at tt) are the fastest
+  movements of r and gh over the square wave. Both peak at an edge's start, where r takes the
+  input's step through the Miller capacitor and gh follows it; buf_hi's input then sees about
+  0.18 V, a fifth of what its full output current needs, so the gate was never at its limit.
+- Cause: a maximum of dv/dt is not a slew rate.
+- Fix: the slew bench forces buf_hi's whole output current into mhi's gate through its sense
+  line, fall and rise, and steps inp as shoot does; it compares r's slew from 40 to 80 % of its
+  step with the slower gate edge. The ratio is 0.086-0.110 at the five corners (gate 17.5-21.8
+  V/us, core 1.60-2.34 V/us), so no circuit change was made.
