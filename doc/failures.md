@@ -284,7 +284,9 @@ from the schematic (transistor-level netlists of spice/, the kit's models), in t
   schematic. headroom at the five corners and iq at tt gave the same figures to five digits as
   before, shoot at tt the same within 0.4 % (0.343 against 0.344 mA after a sinking DC load),
   and stab_local at the five corners found every operating point. Since out_core is simulated
-  from its layout, only buf_hi's netlist changed in the whole-driver runs.
+  from its layout, only buf_hi's netlist changed in the whole-driver runs. In the whole spec run
+  that followed, every row ran at every corner; shoot's worst moved from 1.027 to 1.032 mA
+  (ss_cold) and the stretch row's 3 sigma from 0.665 to 0.658 mA (ff_cold).
 
 ## Stress of every hv device (design review R4)
 - What: tools/stress.py, after headroom, start, absent and hiz, found hv devices above the plan's
