@@ -118,10 +118,11 @@ def test_table_columns_keep_their_block():
     assert "| ss_hot | 0.040 | 0.300 |" in lines
 
 
-def test_plain_pivot_after_other_options():
-    deck = "* t\n.option pivrel=1e-2\n.control\ntran 20n 40u 0 50n\n.endc\n"
+def test_plain_drops_the_solver_aids_only():
+    deck = ("* t\n.option seed=3 reltol=1e-4 method=gear rshunt=1e12 pivrel=1e-2\n"
+            "* rshunt=1e12 in a comment stays\n.control\ntran 20n 40u 0 50n\n.endc\n")
     out = spread.plain(deck)
-    assert out.index(".option pivrel=1e-3") > out.index(".option pivrel=1e-2")
-    assert out.index(".option pivrel=1e-3") < out.index(".control")
+    assert ".option seed=3 reltol=1e-4 method=gear\n" in out
+    assert "* rshunt=1e12 in a comment stays" in out
     with pytest.raises(ValueError):
-        spread.plain("* t\ntran 20n 40u 0 50n\n")
+        spread.plain("* t\n.option reltol=1e-4\ntran 20n 40u 0 50n\n")

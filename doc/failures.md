@@ -328,3 +328,53 @@ from the schematic (transistor-level netlists of spice/, the kit's models), in t
   line, fall and rise, and steps inp as shoot does; it compares r's slew from 40 to 80 % of its
   step with the slower gate edge. The ratio is 0.086-0.110 at the five corners (gate 17.5-21.8
   V/us, core 1.60-2.34 V/us), so no circuit change was made.
+
+## Register flow: power grid, clock trees and hold
+- What: at 30 % utilisation the stock flow stopped at power-grid generation (PDN-0185).
+- Cause: the block is far smaller than the platform's TopMetal1 strap pitch.
+- Fix: die 120 x 120 um with an 85 um core.
+- What: clock-tree synthesis put 419 delay buffers on csn, and placement then failed (DPL-0036).
+- Cause: the tool followed csn into the enable logic, took it for clock gates and balanced it.
+- Fix: trees on the nets sclk and csn only (`-clk_nets`).
+- What: hiz and test missed hold by 0.34 ns with an output minimum delay of 0.
+- Fix: no hold check on these outputs, since no flop captures them (rtl/pommel_reg.sdc says why).
+- What: the shift register missed hold by 0.30 ns at the fast corner and the flow's repair did not
+  see it.
+- Cause: csn reaches those flops' data pins through their enable muxes, so the timer counts the
+  nets as clock nets, which the resizer never buffers for hold.
+- Fix: hold margin 0.1 ns (setup keeps 0.5 ns); the fast corner's hold slack is 0.10 ns.
+
+## Model: fits and the driven loop state
+- What: the loop deck's gain read 0.014. Cause: node K tied to ground put 1 kOhm from gh to ground.
+  Fix: K left on its own node.
+- What: with mlo off the stage sweep read -25 to -50 uA of sink current. Cause: the replica's bias
+  and summer current on r reached out through the r-out source. Fix: output current = I(Vo) - I(Vd).
+- What: equation fits of mhi and mlo erred 6-13 % rms in ln I (10-13 % in weak inversion), too
+  coarse for crossover distortion. Fix: the block's own sweep, interpolated monotone in ln I.
+- What: at ff_cold the model read 0.87 % THD against 0.060 % with the loop at the end of its
+  authority. Cause: under drive the sense average is Iclip/2 plus small crossing terms, and the
+  result hung on a 0.4 % detail of the fit. Fix: the driven state is the loop law at Iclip/2
+  (error 7.5 %).
+- What: the Iq spread's low end went negative at ff_cold. Cause: each sample's xsense current was
+  added outside the tanh and held the nominal part's own offset. Fix: each sample's offset is taken
+  at the sense input, relative to the nominal part.
+- What: the core-gain fit over 1 Hz-100 MHz erred 0.44 rms in log. Fix: three poles and one zero
+  over 100 Hz-20 MHz (0.015-0.054).
+- What: xsense's reference resistor written at a tenth or ten times was not caught as a fault.
+  Cause: node K's authority absorbs it. Fix: the planted fault is buf_hi's replica source width.
+- What: a missing vector is only a warning in ngspice, with exit 0. Fix: the bench also fails on
+  "is not available".
+- What: .noise stops under KLU. Fix: the model's loop deck uses the sparse solver.
+- What: the THD record came out short of two periods. Fix: written from 38 us.
+
+## make spread: stops at the supply-good release
+- What: the open-loop spread's reruns stopped ("no iq_ma"): first because ngspice ran with a
+  relative start-up folder, then because the operating point of iq_open (K held) failed at random on
+  a few samples, and with a power-up instead, because the transient stopped ("timestep too small,
+  trouble with node vdd") at the moment the supply-good delay releases hold (9.9 us at ff_cold,
+  11.3 us at tt), on about one run in a hundred.
+- Cause: not found. The same run passes with a finer maximum step, without rshunt, or with the
+  default pivot threshold, so it is numerical and moves with the step and the matrix order.
+- Fix: iq_open powers up from 0 V (Newton always solves that start); tools/spread.py reruns a
+  stopped transient at a 20 ns step, then also without rshunt and pivrel, and counts the reruns in
+  doc/spread.md.
