@@ -37,62 +37,14 @@ precharged to Ix until the supplies are good and held through hiz.
 
 ## 2. Results
 
-The table is copied from `spec/table.md` of `signoff run signoff/pommel.toml` in CI on a clean
-clone (2026-12-23, written by signoff; rows and limits are the specification's and the project's). Every
-whole-driver figure comes from the schematic blocks with out_core extracted from its drawn layout
-(`make layout`, capacitance only, with the straps' resistance from the layout script in the top);
-signoff's "on the schematic" refers to the schematic blocks. The verdict was SIGNOFF OPEN: what is
-not met or not built stands in `signoff/pending`.
+The full datasheet is [doc/datasheet.md](doc/datasheet.md). The table below is written by
+`tools/datasheet_table.py` from the sign-off run in CI on a clean clone (RUNNAME), with the limits
+and status as signoff printed them. Whole-driver figures come from the schematic blocks with
+out_core extracted from its drawn layout; signoff's "on the schematic" refers to the schematic
+blocks. The verdict was VERDICT: what is not met or not built stands in `signoff/pending`.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
-|---|---|---|---|---|---|---|---|---|
-| Output drop below vdd, sourcing 40 mA DC (extracted core) | at most 300 | 199.57 | mV | ss_skew | 80.015 | 199.57 | met on the schematic | schematic blocks, extracted out_core |
-| Output rise above vss, sinking 40 mA DC (extracted core) | at most 300 | 202.62 | mV | ss_hot | 118.53 | 202.62 | met on the schematic | schematic blocks, extracted out_core |
-| Quiescent totem-pole current, cross-current loop closed | at least 0.2, at most 1 | 0.45066 | mA | ss_cold | 0.45066 | 0.47181 | met on the schematic | schematic blocks, extracted out_core |
-| Quiescent totem-pole current under mismatch, mean +- 3 sigma at each corner | at least 0.2, at most 1 | 0.32177 | mA | ff_cold, 3sigma of 16 samples | 0.32177 | 0.66514 | met on the schematic | schematic blocks, extracted out_core |
-| Input offset, untrimmed, mean +- 3 sigma (schematic mismatch) | at least -6, at most 6 | -2.4652 | mV | tt, 3sigma of 30 samples | -2.4652 | 2.4437 | met on the schematic | schematic blocks, extracted out_core |
-| Phase margin, unity-gain follower driving the coil, at -40, 0 and +40 mA | at least 55 | 67.481 | deg | ss_hot iout_ma=-40 | 67.481 | 88.415 | met on the schematic | schematic blocks, extracted out_core |
-| Peak of the smaller power-device current, +-40 mA square wave at 20 kHz, 50 ns edges (extracted core) | at most 4 | 1.0265 | mA | ss_cold | 0.56093 | 1.0265 | met on the schematic | schematic blocks, extracted out_core |
-| Test-pin current against totem-pole current / 100 | at least -10, at most 10 | 0.57815 | % | ff_cold | -0.11732 | 0.57815 | met on the schematic | schematic blocks, extracted out_core |
-| Total quiescent current of vdd and vbuf | at most 2.4 | 1.0539 | mA | tt | 1.0539 | 1.0539 | met on the schematic | schematic blocks, extracted out_core |
-| THD at 100 kHz, 40 mA peak, from the model | at most 0.3 |  | % |  |  |  | not measured (stretch) |  |
-| Quiescent totem-pole current under mismatch, tight window | at least 0.3, at most 0.6 | 0.66514 | mA | ff_cold, 3sigma of 16 samples | 0.32177 | 0.66514 | missed on the schematic (stretch) | schematic blocks, extracted out_core |
-| Smaller coil-current peak, 100 kHz sine asking +-42.4 mA, whole circuit on transistors | at least 40 | 42.261 | mA | tt | 42.261 | 42.261 | met on the schematic | schematic blocks, extracted out_core |
-| Smaller coil-current peak, 100 kHz sine asking +-42.4 mA, every corner | at least 40 | 42.178 | mA | ss_skew | 42.178 | 42.289 | met on the schematic | schematic blocks, extracted out_core |
-| Least current of the more conducting power device over the 100 kHz cycle | at least 0.1 | 0.33307 | mA | ss_hot | 0.33307 | 0.58619 | met on the schematic | schematic blocks, extracted out_core |
-| Phase margin of the cross-current loop, at zero load current | at least 45 | 93.98 | deg | ss_cold | 93.98 | 111.03 | met on the schematic | schematic blocks, extracted out_core |
-| Settling after the last supply reaches 90%, for three supply orders | at most 100 | 6.009 | us | ss_skew seq=2 | 0 | 6.009 | met on the schematic | schematic blocks, extracted out_core |
-| Model THD against transistor THD at 100 kHz, 40 mA peak | at most 30 |  | % |  |  |  | not measured |  |
-| Failures of the register's self-checking bench | at most 0 |  |  |  |  |  | not measured |  |
-| Unknown register outputs after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |  |
-| Routing violations of the register's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |  |
-| Worst setup slack of the routed register, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
-| Worst hold slack of the routed register, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
-| Coil current left by the iq bench's servo, under 1% of Iq (design review R1) | at least -4.5, at most 4.5 | 0.0019819 | uA | ff_cold | 0.00081076 | 0.0019819 | met on the schematic | schematic blocks, extracted out_core |
-| Phase margin of buf_hi's local loop through mhi (design review R15) | at least 45 | 109.78 | deg | ff_cold iout_ma=40 | 109.78 | 180 | met on the schematic | schematic blocks, extracted out_core |
-| Phase margin of buf_lo's local loop through mlo (design review R15) | at least 45 | 80.453 | deg | ff_cold iout_ma=-40 | 80.453 | 180 | met on the schematic | schematic blocks, extracted out_core |
-| Peak of the smaller power-device current over power-up, both input steps and power-down (design review R6) | at most 4 | 0.18644 | mA | ff_cold seq=2 | 0.059002 | 0.18644 | met on the schematic | schematic blocks, extracted out_core |
-| Peak of the smaller power-device current with vdd, vbuf or vddl absent (design review R6) | at most 4 | 0.15854 | mA | ff_cold miss=3 | 1.0037e-05 | 0.15854 | met on the schematic | schematic blocks, extracted out_core |
-| out's leakage in hiz, out forced from 0 V to vdd (design review R5) | at most 1 | 0.61026 | uA | ff_cold | 0.40729 | 0.61026 | met on the schematic | schematic blocks, extracted out_core |
-| out above vdd when hiz cuts -40 mA (design review R3) | at most 0.5 | -0.72463 | V | ss_hot | -0.89758 | -0.72463 | met on the schematic | schematic blocks, extracted out_core |
-| out below vss when hiz cuts +40 mA (design review R3) | at most 0.5 | -0.43707 | V | ss_hot | -0.55499 | -0.43707 | met on the schematic | schematic blocks, extracted out_core |
-| Peak of the smaller power-device current after leaving hiz (design review R5) | at most 4 | 0.95566 | mA | ss_cold | 0.64384 | 0.95566 | met on the schematic | schematic blocks, extracted out_core |
-| Largest gate-source voltage of mhi at 40 mA DC, the kit's 3.0 V card limit (design review R4) | at most 3 | 1.5049 | V | ss_hot | 1.1668 | 1.5049 | met on the schematic | schematic blocks, extracted out_core |
-| Largest gate-source voltage of mlo at 40 mA DC, the kit's 3.0 V card limit (design review R4) | at most 3 | 2.4756 | V | ss_skew | 1.912 | 2.4756 | met on the schematic | schematic blocks, extracted out_core |
-| Largest gate-source voltage of mhi over power-up and power-down (design review R4) | at most 3 | 0.97264 | V | ss_cold seq=2 | 0.81639 | 0.97264 | met on the schematic | schematic blocks, extracted out_core |
-| Largest gate-source voltage of mlo over power-up and power-down (design review R4) | at most 3 | 1.3366 | V | ss_skew seq=3 | 1.0071 | 1.3366 | met on the schematic | schematic blocks, extracted out_core |
-| Largest gate-source voltage of mhi through the hiz cuts and exit (design review R4) | at most 3 | 1.1544 | V | ss_hot | 0.93313 | 1.1544 | met on the schematic | schematic blocks, extracted out_core |
-| Largest gate-source voltage of mlo through the hiz cuts and exit (design review R4) | at most 3 | 1.8392 | V | ss_hot | 1.2406 | 1.8392 | met on the schematic | schematic blocks, extracted out_core |
-| Peak of the smaller power-device current when the square wave follows a 40 mA DC load of either sign (design review D3) | at most 4 | 1.7462 | mA | ss_cold pre=1 | 0.16268 | 1.7462 | met on the schematic | schematic blocks, extracted out_core |
-| Peak of the smaller power-device current under mismatch, mean + 3 sigma at tt (design review D5) | at most 4 | 0.97798 | mA | tt, 3sigma of 16 samples | 0.1906 | 0.97798 | met on the schematic | schematic blocks, extracted out_core |
-| Quiescent totem-pole current 60-80 us after a 40 mA burst ending in either half (design review D1) | at least 0.2, at most 1 | 0.4475 | mA | ss_hot end=-1 | 0.4475 | 0.47387 | met on the schematic | schematic blocks, extracted out_core |
-| Quiescent totem-pole current 40-60 us after leaving hiz (design review D2) | at least 0.2, at most 1 | 0.45825 | mA | ss_cold | 0.45825 | 0.47644 | met on the schematic | schematic blocks, extracted out_core |
-
-The drawn core alone (`signoff run signoff/out_core.toml`, extracted out_core, same run):
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| mlo's on-resistance at 40 mA, buf_lo driving it fully on (260 mV at 40 mA) | at most 6.5 | 4.9053 | Ohm | ss_hot | 3.312 | 4.9053 | met |
+<!-- TABLE: generated by tools/datasheet_table.py, do not edit -->
+<!-- TABLE END -->
 
 The drive bench at the typical corner (`make sim`, which writes this plot; schematic blocks,
 extracted out_core):
@@ -108,7 +60,7 @@ The drawn core (`make doc/out_core.png`):
 | command | what it does |
 |---|---|
 | `make test` | installs pytest, numpy and matplotlib from Debian's packages where missing, runs the short tests (pytest on `tests/`), builds the register's image and the drawn core, runs `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. CI runs `.ci/run`, which calls it. |
-| `make sim` | the drive bench at the typical corner through `signoff sim`, and `doc/drive.png` from its waveforms |
+| `make sim` | the drive bench, the outer loop gain at three loads and Iq of 16 mismatch samples at the typical corner through `signoff sim`, and `doc/drive.png`, `doc/crossing.png`, `doc/loop.png` and `doc/iq.png` from them |
 | `make layout` | `build/gds/out_core.gds` from `layout/out_core.py`, printing each 40 mA strap's resistance and the area |
 | `make reg` | the register's two Icarus benches (`tools/regbench.py`): the frame bench against its reference model, and the reset test |
 | `make regflow` | the register through the stock OpenROAD flow to a routed block, timed at the slow and fast corners with a 5% derate (`tools/regflow.py`, run folder `build/regflow`) |
@@ -155,8 +107,9 @@ The drawn core (`make doc/out_core.png`):
   `stress.py` (the largest |Vgs|, |Vgd| and |Vds| of every hv device, after headroom, start,
   absent and hiz), `overshoot.py` (the buffer loops' small-step overshoot, after stab_local),
   `merge_fingers.py` (the extracted core's parallel fingers as one device each), `nodeset.py`,
-  `spread.py`, `record.py`, `sweep_record.py`, `plot_drive.py`, `plot_layout.py`.
-- `doc/`: `design_review.rst` (the review's findings and what covers them), `failures.md`, and the
+  `spread.py`, `record.py`, `sweep_record.py`, `plot_drive.py`, `plot_loop.py`, `plot_iq.py`, `plot_layout.py`, and
+  `datasheet_table.py` (the results tables of the README and the datasheet from a sign-off run).
+- `doc/`: `datasheet.md`, `design_review.rst` (the review's findings and what covers them), `failures.md`, and the
   generated records and plots.
 
 Every deck starts the operating point from the driver's own node voltages at tt, at rest and at
