@@ -7,7 +7,7 @@ import klayout.db as db
 #---- buf_lo devices (sizes of spice/buf_lo.spice and its buf_ota) -------------
 # name    d      g      s      b      w    l     ng
 PMOS = [
-    ("Mi1",  "hizb", "hiz",  "vbuf", "vbuf", 2,   0.4, 1),
+    ("Mi1",  "hizb", "hiz",  "vbuf", "vbuf", 8,   0.4, 2),
     ("Mphs", "pd",   "hizb", "vbuf", "vbuf", 2,   0.4, 1),
     ("Mhs",  "ib",   "hizb", "vbuf", "vbuf", 2,   0.4, 1),
     ("Msp",  "sm",   "hiz",  "repl", "vbuf", 20,  0.4, 4),

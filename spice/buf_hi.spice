@@ -25,6 +25,6 @@ XRxk  xk   gh   vss rppd w=1u l=4u b=0                      ; ~1 kOhm: keeps xse
 * microseconds and the coil current decays through the power device (design review R3)
 XMhd  hz1  hiz  vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1    ; switch for the ramp resistor, small: it carries a few uA
 XRhd  gh   hz1  vss  rhigh w=0.5u l=242u b=0               ; 660 kOhm, mhi gate ~3 pF: tau ~2 us (330 kOhm: a vdd cut at +40 mA took out 0.59 V under vss)
-XMi1  hizb hiz  vbuf vbuf sg13_hv_pmos w=2u l=0.4u ng=1     ; small inverter for the switches' gates
+XMi1  hizb hiz  vbuf vbuf sg13_hv_pmos w=8u l=0.4u ng=2     ; inverter for the switches' gates, wide: XMsn's channel kicks hizb past vbuf
 XMi2  hizb hiz  vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1    ; its pull-down
 .ends buf_hi

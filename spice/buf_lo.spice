@@ -42,6 +42,6 @@ XMsp  sm   hiz  repl vbuf sg13_hv_pmos w=20u l=0.4u ng=4    ; its PMOS half, for
 XMhd  hz1  hiz  vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1    ; switch for the ramp resistor, small: it carries a few uA
 XMhda da   hiz  vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1    ; empties da, else XMno pours da's gate charge (~1 pC) out of gl
 XRhd  gl   hz1  vss  rhigh w=0.5u l=515u b=0                ; 1.4 MOhm: with mlo's gate and Cc ~0.8 pF, tau ~1 us
-XMi1  hizb hiz  vbuf vbuf sg13_hv_pmos w=2u l=0.4u ng=1     ; small inverter for the switches' gates
+XMi1  hizb hiz  vbuf vbuf sg13_hv_pmos w=8u l=0.4u ng=2     ; inverter for the switches' gates, wide: XMsn's channel kicks hizb past vbuf
 XMi2  hizb hiz  vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1    ; its pull-down
 .ends buf_lo

@@ -49,10 +49,15 @@ XCC   cz   r    cap_cmim      w=38.3u l=38.3u              ; 2.2 pF
 *---- hiz ----------------------------------------------------------------------
 * In hiz the pair's inverting gate g2 moves from inn to r, so the core stays a closed-loop follower
 * while the outer loop is open.
-XMIP  hizb hiz  vbuf vbuf sg13_hv_pmos w=2u   l=0.4u  ng=1 ; inverter on vbuf
+* The switches' channels couple inn's and r's edges into their gates, and at ff_cold vbuf is 3.6 V,
+* so a select line kicked 1 mV past its rail already puts its inverter over the 3.6 V stress bound
+* (design review R4). The selects are therefore driven here, wide, and not from the shared hold line.
+XMIP  hizb hiz  vbuf vbuf sg13_hv_pmos w=20u  l=0.4u  ng=4 ; inverter on vbuf, wide: holds hizb at vbuf
 XMIN  hizb hiz  vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1
+XMLP  hizl hizb vbuf vbuf sg13_hv_pmos w=8u   l=0.4u  ng=1 ; local copy of hiz for the switches
+XMLN  hizl hizb vss  vss  sg13_hv_nmos w=40u  l=0.45u ng=8 ; wide: holds hizl at vss (XMAP's channel was 3.6 mV on hold)
 XMAN  inn  hizb g2   vss  sg13_hv_nmos w=10u  l=0.45u ng=2 ; inn to g2, NMOS passes the low inputs
-XMAP  inn  hiz  g2   vbuf sg13_hv_pmos w=20u  l=0.4u  ng=4 ; PMOS passes the high inputs
-XMBN  r    hiz  g2   vss  sg13_hv_nmos w=10u  l=0.45u ng=2 ; r to g2 in hiz
+XMAP  inn  hizl g2   vbuf sg13_hv_pmos w=20u  l=0.4u  ng=4 ; PMOS passes the high inputs
+XMBN  r    hizl g2   vss  sg13_hv_nmos w=10u  l=0.45u ng=2 ; r to g2 in hiz
 XMBP  r    hizb g2   vbuf sg13_hv_pmos w=20u  l=0.4u  ng=4
 .ends core_amp

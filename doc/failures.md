@@ -303,7 +303,41 @@ from the schematic (transistor-level netlists of spice/, the kit's models), in t
 - Cause: nodes held only by a ramp resistor or a small logic gate are pushed past a rail by fast
   edges (of out, or of the hold line), while the device's other terminal sits at the other rail,
   and vbuf is at 3.6 V at ff_cold.
-- Fix: none yet; the rows that miss stand in signoff/pending.
+- Fix: the headroom row is met (below). The other three rows still miss; see the next two notes.
+
+## Stress at ff_cold: the bench leaves 0.2 mV above each rail
+- What: with every node of the hiz run at ff_cold saved and every hv device listed (not only the
+  worst), 40 device terminals pass 3.6 V, from six separate events. Besides the three named above:
+  xsense's node s kicked 0.32 V above vbuf at the hiz entry (XMpf, 3.92 V, 23.4 us), node K (xk,
+  tied to gh through 1 kOhm) 0.31 V under vss at the exit (xsense's XMpo, 3.91 V), the bias
+  block's ge kicked 0.31 V above vbuf as hold rises (XMd2n, 3.91 V), buf_hi's summer node sm
+  0.25 V under vss at 43 us (XMsp, 3.85 V), buf_lo's repl 0.10 V under vss at 37 us (XMpi,
+  3.70 V), and every inverter on hold or holdg kicked 20-40 mV past a rail at each edge.
+- Cause: vbuf is 3.6 V at ff_cold and reaches the pins through the bench's 0.5 Ohm, so a node
+  that passes a rail by more than about 0.2 mV puts a device whose other terminal sits at the
+  opposite rail over 3.6 V. Every switching edge of hv logic on vbuf kicks its output past the
+  rail through the gate-drain capacitance, by C dV/dt times the driver's resistance, so the rows
+  for start, absent and hiz cannot be met by stiffer drivers alone.
+- Fix: not found. A cascode PMOS with its gate on vss between each buffer's output PMOS and its
+  gate node (buf_ota's XMpo, tried on a copy of the hiz run at ff_cold, not committed) keeps both
+  output PMOSes under 3.6 V (buf_hi's 3.93 V and buf_lo's 3.81 V are gone; under_v 0.447 to
+  0.495 V under, exit current 0.681 to 0.693 mA), but the row moves only from 3.93 to 3.92 V
+  because xsense's XMpf is next. It was not carried into out_core's layout.
+
+## Headroom stress: the hold line carried the core's input switch
+- What: in headroom at ff_cold hold dipped 3.6 mV under vss at the load's reversal (20 us) and
+  put 3.604 V on every inverter on hold (core_amp's XMIP first).
+- Cause: XMAP, the core's PMOS input switch, had its gate on the shared hold line, and its channel
+  (20 x 0.4 um, on while inn is high) coupled inn's 1.1 V fall in 10 ns into hold. With XMAP's
+  gate tied to vss in a copy of the run the dip was gone. A hold pull-down four times wider cut
+  it to 1 mV only. With the dip gone, the hiz inverters' outputs in core_amp, buf_hi and buf_lo
+  were kicked 0.6-1.2 mV over vbuf by the switches on their outputs (XMAN in the core, XMsn in the
+  buffers).
+- Fix: core_amp drives its switches from its own wide inverters (hizl for XMAP and XMBN, 40 um
+  pull-down; XMIP 20 um), and the buffers' XMi1 goes from 2 to 8 um (buf_lo's in out_core's
+  layout; DRC and LVS pass). Headroom's stress: ff_cold 3.604 to 3.59999 V, tt 3.29999 V after;
+  drops unchanged at ff_cold (80.06 and 118.53 mV). The ff_cold margin is 10 uV, held only by the
+  bench's 0.5 Ohm on vbuf.
 
 ## The local loops' phase margin was read at the wrong crossing
 - What: stab_local read each buffer loop's margin where its gain first crossed 1. With the outer
