@@ -337,8 +337,9 @@ from the schematic (transistor-level netlists of spice/, the kit's models), in t
   pull-down; XMIP 20 um), and the buffers' XMi1 goes from 2 to 8 um (buf_lo's in out_core's
   layout; DRC and LVS pass). Headroom's stress: ff_cold 3.604 to 3.59999 V, tt 3.29999 V after;
   drops unchanged at ff_cold (80.06 and 118.53 mV). The ff_cold margin is 10 uV, held only by the
-  bench's 0.5 Ohm on vbuf. The wider buffer inverter also takes start at ff_cold from 3.786 to
-  3.768 V (still over). iq, shoot, drive and stab at tt and ff_cold meet their rows. The
+  bench's 0.5 Ohm on vbuf. In start at ff_cold the worst moves from buf_lo's hiz inverter
+  (3.786 V) to xsense's XMpf at power-up (3.768 V, still over), and the core's new select
+  inverter XMLN sees 3.656 V as hizb is kicked above vbuf at power-down. iq, shoot, drive and stab at tt and ff_cold meet their rows. The
   mismatch rows moved because the draws fall on other devices now that core_amp has two more
   (iq_mismatch_tight at ff_cold 0.626 mA against 0.658 before).
 
