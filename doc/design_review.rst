@@ -117,8 +117,10 @@ for none, and what covers it.
      - major
      - each buffer's loop is opened at its sense of out
      - rows ``local_pm_hi``, ``local_pm_lo`` (read at the last falling
-       crossing: buf_lo's loop at -40 mA misses 45 deg at tt, ss_cold,
-       ss_skew and ff_cold, 31.3 deg worst, pending), ``local_overshoot_hi``, ``local_overshoot_lo``
+       crossing: with a 0.45 pF Miller capacitor and a 20 kOhm zero resistor
+       buf_lo's loop at -40 mA keeps 58.0 deg or more where measured; ss_cold
+       -40 mA and ff_cold 0 mA find no operating point, pending),
+       ``local_overshoot_hi``, ``local_overshoot_lo``
    * - S1
      - start passes a driver that never starts
      - major

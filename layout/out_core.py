@@ -45,6 +45,7 @@ RES = [
     ("Rsb",  "tail", "sb",  "rppd",  1,   31,  3,  "n"),
     ("Rsum", "gl",   "sm",  "rppd",  1,   420, 35, "p"),
     ("Rhd",  "gl",   "hz1", "rhigh", 0.5, 515, 47, "p"),
+    ("Rz",   "gl",   "cz",  "rppd",  1,   77,  7,  "p"),
 ]
 
 #---- power devices (spice/out_core.spice) -------------------------------------
@@ -428,15 +429,19 @@ via("Metal1", g_in[2] - 0.7, g_in[1] + 1.5, g_in[2], g_in[1] + 3.5)
 rect("Metal2", g_in[2] - 0.7, g_in[1] + 1.5, X_VSS[1], g_in[1] + 3.5)
 label("Metal2", X_VSS[0], Y_ISO + 10.0, X_VSS[1], Y_ISO + 12.0, "vss")
 
-#---- Miller capacitor: top plate gl, bottom plate out ---------------------------
+#---- Miller capacitor: top plate cz, bottom plate out ---------------------------
+# Its zero resistor Rz (gl to cz) is in buf_lo's resistor row; cz reaches the channel on a
+# Metal4 line of its own above gl's.
+Y_CZ = (gb[1] + 0.6, gb[1] + 1.2)
 cx, cy = g_nw[2] + 3.0, gb[1] + 2.8
-pcell("cmim", cx, cy, w="10u", l="10u")
-cuts("Via4", cx + 1.0, Y_OUT[0] + 0.5, cx + 9.0, Y_OUT[1] - 0.5)
-via("Metal3", cx + 1.0, Y_OUT[0] + 0.5, cx + 9.0, Y_OUT[1] - 0.5)
-rect("TopMetal1", cx + 3.0, gb[0] - 1.0, cx + 7.0, cy + 5.0)
-rect("Metal5", cx + 3.5, gb[0] - 0.5, cx + 6.5, gb[1] + 0.5)
-cuts("TopVia1", cx + 3.6, gb[0] - 0.4, cx + 6.4, gb[1] + 0.4, 0.42, 0.42)
-cuts("Via4", cx + 3.6, gb[0] - 0.02, cx + 6.4, gb[1] + 0.02)
+pcell("cmim", cx, cy, w="30u", l="10u")
+cuts("Via4", cx + 1.0, Y_OUT[0] + 0.5, cx + 29.0, Y_OUT[1] - 0.5)
+via("Metal3", cx + 1.0, Y_OUT[0] + 0.5, cx + 29.0, Y_OUT[1] - 0.5)
+rect("TopMetal1", cx + 3.0, Y_CZ[0] - 1.0, cx + 7.0, cy + 5.0)
+rect("Metal5", cx + 3.5, Y_CZ[0] - 0.5, cx + 6.5, Y_CZ[1] + 0.5)
+cuts("TopVia1", cx + 3.6, Y_CZ[0] - 0.4, cx + 6.4, Y_CZ[1] + 0.4, 0.42, 0.42)
+cuts("Via4", cx + 3.6, Y_CZ[0] + 0.06, cx + 6.4, Y_CZ[1] - 0.06)
+rect("Metal4", cx + 3.0, Y_CZ[0], X_RIGHT, Y_CZ[1])
 
 #---- buf_lo: NMOS row, channel, PMOS row ------------------------------------------
 # Every terminal drops a Metal3 stub onto its net's Metal2 track in the channel: NMOS from
@@ -509,7 +514,7 @@ def place_res(x, y, kind, a, b, w, length, bends, row):
 lower = sorted({n for m in NMOS for n in m[1:4]} | {n for u in MIRROR.values() for n in u[1:]}
                | {n for r in RES if r[7] == "n" for n in r[1:3]})
 upper = sorted({n for m in PMOS for n in m[1:4]} | {n for r in RES if r[7] == "p" for n in r[1:3]})
-joined = sorted((set(lower) & set(upper)) | {"r", "gl", "repl"})
+joined = sorted((set(lower) & set(upper)) | {"r", "gl", "repl", "cz"})
 y_track = {("n", net): Y_CH + 0.6 * i for i, net in enumerate(lower)}
 Y_CH_UP = Y_CH + 0.6 * len(lower) + 0.6
 y_track.update({("p", net): Y_CH_UP + 0.6 * i for i, net in enumerate(upper)})
@@ -560,7 +565,8 @@ for row in ("n", "p"):
         spans[(row, net)] = (min(lo_, tx), max(hi_, tx))
 
 # junction columns at the channel's left end; Metal4 lines from the power array land here
-line_y = {"r": (A_HI + 1.0, A_HI + 1.8), "repl": (A_LO + 3.4, A_LO + 4.0), "gl": (gb[0] - 0.08, gb[1] + 0.08)}
+line_y = {"r": (A_HI + 1.0, A_HI + 1.8), "repl": (A_LO + 3.4, A_LO + 4.0), "gl": (gb[0] - 0.08, gb[1] + 0.08),
+          "cz": Y_CZ}
 for i, net in enumerate(joined):
     jx = X_JOIN + 0.6 * i + 0.15
     ys = []

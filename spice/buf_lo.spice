@@ -5,7 +5,7 @@
 * Section II (bottom buffer, summer to ground). repl is the gate of the replica mlor (out_core,
 * mlo/50), fed I1 = 9 uA here, so mlo carries 0.45 mA with r = out. The transconductor is a
 * degenerated hv PMOS pair whose mirrors drive gl itself (node K), loaded by the summer to repl.
-* The Miller capacitor from gl to out is in out_core.
+* The Miller capacitor from gl to out and its zero resistor are in out_core.
 * The pair sees r and out near vss while mlo sinks 40 mA (r at 0.01 V, out at 0.2-0.3 V), so its
 * loads are wide and low in Vgs: with narrow loads the r side ran in triode and the gain there fell
 * from 12 to 3.5-5.6.

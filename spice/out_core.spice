@@ -21,5 +21,6 @@ XMlo   out  gl   pvss vss  sg13_hv_nmos w=600u l=0.45u ng=100   ; 6 um fingers; 
 XMlor  repl repl pvss vss  sg13_hv_nmos w=12u l=0.45u ng=2      ; 1/50 of mlo, same 6 um finger
 XMsns  isns gl   pvss vss  sg13_hv_nmos w=30u l=0.45u ng=5      ; 1/20 of mlo (K = 1/20), same finger
 Xblo   r fb gl repl ib hiz vbuf vss buf_lo
-XCc    gl   out  cap_cmim w=10u l=10u                        ; ~0.15 pF Miller C, K to mlo's drain: pole split (Lish, Appendix)
+XCc    cz   out  cap_cmim w=30u l=10u                        ; ~0.45 pF Miller C, K to mlo's drain: pole split (Lish, Appendix)
+XRz    gl   cz   vss rppd w=1u l=77u b=0                     ; 20 kOhm zero resistor: lead near buf_lo's 20-25 MHz crossing
 .ends out_core

@@ -328,3 +328,37 @@ from the schematic (transistor-level netlists of spice/, the kit's models), in t
   line, fall and rise, and steps inp as shoot does; it compares r's slew from 40 to 80 % of its
   step with the slower gate edge. The ratio is 0.086-0.110 at the five corners (gate 17.5-21.8
   V/us, core 1.60-2.34 V/us), so no circuit change was made.
+
+## buf_lo's local loop under 45 deg at -40 mA
+- What: read at its last falling crossing, buf_lo's loop at -40 mA kept 31.3 deg at ff_cold,
+  39.4 at tt, 39.9 at ss_cold, 43.5 at ss_skew and 55.6 at ss_hot (closed-loop peak of out
+  against the injection 1.66 at 15.6 MHz at tt). The reading was checked first. The injection
+  sits in the sense line, which ends on XMa's gate, so out's few hundred ohms at 19 MHz stand
+  against a gate of some hundred kilohms and the voltage injection is exact. With r held (1 F
+  to ground) buf_lo's own loop keeps 52.7 deg at 17.1 MHz at tt. The outer path through buf_lo's
+  r input, with fb held, crosses 1 near 10.5 MHz at +150 deg and is unstable alone, so the
+  measured loop has a right-half-plane pole pair and its gain rises through 1 and peaks at
+  +11.7 dB near 10 MHz. The falling crossing is still the one that decides the ringing: its
+  39.4 deg matches the closed-loop peak, and the outer loop's remaining gain there costs the
+  13 deg between the two readings.
+- Cause: the 0.15 pF Miller capacitor leaves the crossing at 19-30 MHz, where the phase of
+  buf_ota's mirrors and of the outer path is already spent.
+- Tries, on the extracted core with its netlist edited, AC at -40 mA: a larger Miller capacitor
+  alone (0.3 and 0.45 pF) gave 40.3 and 41.1 deg at tt, since the crossing falls toward the
+  outer path's band; a zero resistor alone (10, 30 kOhm) gave 41.9 and 45.7 deg at tt and at
+  ff_cold 40.8-41.1 deg (30-60 kOhm), 38.8 at 100 kOhm; buf_ota's PMOS mirror at L = 2 um gave
+  29.9 deg at ff_cold (the crossing rose); 0.3 pF with 10-40 kOhm gave 47.3-48.9 deg at ff_cold;
+  0.45 pF with 15, 20 and 30 kOhm gave 54.4, 55.5 and 52.9 deg at ff_cold.
+- Fix: the Miller capacitor is 30 x 10 um (~0.45 pF) in series with a 20 kOhm rppd zero
+  resistor (XRz, gl to cz), so its zero (about 18 MHz) adds lead at the crossing. Both are drawn
+  in out_core (DRC and LVS clean, 0.0232 mm^2) and `make nodeset` was rerun for the new node.
+  At -40 mA the loop now keeps 60.5 deg at tt, 58.0 at ff_cold, 68.8 at ss_hot and 64.0 at
+  ss_skew, with small-step overshoot 1.3-11.4 %; at 0 mA it keeps 95-110 deg. stab, headroom
+  and iq at tt and ff_cold gave every row as before (phase_margin 72.4 deg worst; iq 0.461 and
+  0.472 mA). shoot's peak after a sourcing DC load rose at tt from 0.75 to 1.31 mA (limit 4).
+- Still open: stab_local's operating point is no longer found at ss_cold -40 mA and ff_cold
+  0 mA. Source stepping fails and the transient fallback stops with "timestep too small"
+  (after `make nodeset`; before it, ff_cold -40 mA and all of ss_cold failed). The same deck
+  with every iout_ma line set to the run's load reaches its operating point directly (95.3 deg
+  at ff_cold 0 mA), so the bench's nodesets may be evaluated at the deck's default load. Not
+  traced yet. The rows stand in signoff/pending.
