@@ -356,7 +356,9 @@ from the schematic (transistor-level netlists of spice/, the kit's models), in t
   ss_skew, with small-step overshoot 1.3-11.4 %; at 0 mA it keeps 95-110 deg. stab, headroom
   and iq at tt and ff_cold met every row but the two already pending at ff_cold
   (stress_all_headroom 3.6045 V, iq_mismatch_tight 0.627 mA); phase_margin 72.4 deg worst, iq
-  0.461 and 0.472 mA. These ran before `make nodeset`. shoot's peak after a sourcing DC load rose at tt from 0.75 to 1.31 mA (limit 4).
+  0.461 and 0.472 mA. These ran before `make nodeset`. shoot's peak after a sourcing DC load rose at tt from 0.75 to 1.31 mA (1.43 mA at ff_cold,
+  limit 4). drive at tt and ff_cold (42.26 mA worst) and hiz at ff_cold met every row but
+  stress_all_hiz, already pending (3.923 V).
 - Still open: stab_local's operating point is no longer found at ss_cold -40 mA and ff_cold
   0 mA. Source stepping fails and the transient fallback stops with "timestep too small"
   (after `make nodeset`; before it, ff_cold -40 mA and all of ss_cold failed). The same deck
