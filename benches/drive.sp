@@ -7,18 +7,21 @@
 .include ../spice/pommel.spice
 .include supplies.inc
 .include regidle.inc
-.include nodeset.inc
+* starting guesses: the driver's nodes at tt (generated, `make nodeset`)
+.include nodeset_open.inc
 .param vout0={vdd/2}
 Vin    sin   0 dc {vdd/2} sin({vdd/2} 0.5 100k)
 Rin    sin   inp 1k
-Xdut   inp out out itest iref csn sclk sdi rst_n vdd vbuf vddl 0 pvdd pvss pommel
+Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xks xkb hiz_l test_l pommel_open
+.include ../spice/reg_cosim.spice
+* node K's injection, xsense's output into buf_hi's node K
+Vk     xks   xkb 0
 Vitst  itest 0 0.9
 Lcoil  out   coil 10u
 Rcoil  coil  vmid 10
 .option method=gear reltol=1e-4
 .control
-save i(lcoil) i(vapd) i(vaps) v(out) v(xdut.xo.gh) v(xdut.xo.xoc.gl) v(xdut.xo.r)
-+ @n.xdut.xo.xxs.xmpo.nsg13_hv_pmos[ids] @n.xdut.xo.xxs.xmnbo.nsg13_hv_nmos[ids]
+save i(lcoil) i(vapd) i(vaps) v(out) v(xdut.gh) v(xdut.xoc.gl) v(xdut.r) i(vk)
 tran 10n 50u 0 20n
 
 *---- coil and device currents -------------------------------------------------
@@ -34,8 +37,8 @@ meas tran ion_min_ma min ibig from=30u to=50u
 
 *---- crossings ----------------------------------------------------------------
 * The smaller device's peak within 1 us of each zero crossing of the coil
-* current, and node K's injection there (PSP gives both drain currents positive).
-let ik = (@n.xdut.xo.xxs.xmpo.nsg13_hv_pmos[ids] - @n.xdut.xo.xxs.xmnbo.nsg13_hv_nmos[ids])*1e6
+* current, and node K's injection there (into buf_hi's node K through Vk).
+let ik = i(vk)*1e6
 meas tran tz_up when icoil=0 rise=1 from=30u
 meas tran tz_dn when icoil=0 fall=1 from=30u
 let near_up = ismall*(abs(time - tz_up) lt 1u)
@@ -53,5 +56,5 @@ meas tran tp_neg when icoil=ineg_near fall=1 from=30u
 meas tran ik_src_ua find ik at=tp_pos
 meas tran ik_snk_ua find ik at=tp_neg
 print ipk_min_ma ix_max_ma
-wrdata drive.txt icoil ihi ilo v(out) v(xdut.xo.gh) v(xdut.xo.xoc.gl) v(xdut.xo.r)
+wrdata drive.txt icoil ihi ilo v(out) v(xdut.gh) v(xdut.xoc.gl) v(xdut.r)
 .endc

@@ -4,7 +4,8 @@
 * end holds out at 0 V (33-37 us) and then at vdd (38-42 us): the coil current, once settled, is out's
 * leakage (the larger of the two). Prints out_max_v and out_min_v after each
 * cut, over_v = out_max_v - vdd and under_v = -out_min_v, leak_ua, exit_ipk_small_ma (the smaller
-* device current after leaving hiz) and the largest gate-source voltages of the power devices.
+* device current after leaving hiz), the largest gate-source voltages of the power devices and
+* holdg_delay_us (holdg's fall after hold's at the exit).
 .include ../spice/pommel.spice
 .include supplies.inc
 .include frames_hiz.inc
@@ -38,5 +39,11 @@ meas tran exit_ipk_small_ma max ismall from=48u to=60u
 let vgshi = v(xdut.xo.gh) - v(xdut.oi)
 meas tran vgs_hi_max_v max vgshi
 meas tran vgs_lo_max_v max v(xdut.xo.xoc.gl)
-print over_v under_v leak_ua
+* holdg's fall after hold's at the hiz exit: the gates are released last (design review H3)
+let hmid = v(xdut.xo.hold) - v(vbuf)/2
+let gmid = v(xdut.xo.holdg) - v(vbuf)/2
+meas tran t_hold when hmid=0 fall=last from=45u to=60u
+meas tran t_holdg when gmid=0 fall=last from=45u to=60u
+let holdg_delay_us = (t_holdg - t_hold)*1e6
+print over_v under_v leak_ua holdg_delay_us
 .endc

@@ -11,19 +11,22 @@
 .include ../spice/pommel.spice
 .include supplies.inc
 .include regidle.inc
-.include nodeset.inc
+* starting guesses: the driver's nodes at tt (generated, `make nodeset`)
+.include nodeset_open.inc
 .param vout0={vdd/2 + 0.4*load}
 .param hi={vdd/2+0.4} lo={vdd/2-0.4} v0={vdd/2 + 0.4*load}
 Vin    sin   0 pwl(0 {v0} 0.5u {v0} 0.55u {hi} 13u {hi} 13.05u {lo} 38u {lo} 38.05u {hi}
 +                  63u {hi} 63.05u {lo} 88u {lo} 88.05u {hi} 113u {hi})
 Rin    sin   inp 1k
-Xdut   inp out out itest iref csn sclk sdi rst_n vdd vbuf vddl 0 pvdd pvss pommel
+Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xks xkb hiz_l test_l pommel_open
+.include ../spice/reg_cosim.spice
+* node K's injection, xsense's output into buf_hi's node K
+Vk     xks   xkb 0
 Vitst  itest 0 0.9
 Lcoil  out   coil 10u
 Rcoil  coil  vmid 10
 .control
-save i(lcoil) i(vapd) i(vaps) v(xdut.xo.r) v(xdut.xo.gh)
-+ @n.xdut.xo.xxs.xmpo.nsg13_hv_pmos[ids] @n.xdut.xo.xxs.xmnbo.nsg13_hv_nmos[ids]
+save i(lcoil) i(vapd) i(vaps) v(xdut.r) v(xdut.gh) i(vk)
 * step: at most 25 ns; the edges set their own, and at tt 10, 25 and 50 ns agree to 1 %
 tran 5n 113u 0 25n
 
@@ -40,9 +43,8 @@ meas tran icoil_max_a max i(lcoil) from=60u to=113u
 let icoil_pk_ma = icoil_max_a*1000
 
 *---- node K injection ---------------------------------------------------------
-* PSP reports both drain currents as positive in normal conduction: the
-* injection is the PMOS's source minus the NMOS's sink.
-let ik = (@n.xdut.xo.xxs.xmpo.nsg13_hv_pmos[ids] - @n.xdut.xo.xxs.xmnbo.nsg13_hv_nmos[ids])*1e6
+* xsense's current into buf_hi's node K, through the deck's ammeter Vk.
+let ik = i(vk)*1e6
 meas tran ik_q_ua find ik at=0.4u
 meas tran ik_src_ua find ik at=62.9u
 meas tran ik_snk_ua find ik at=87.9u
@@ -57,8 +59,8 @@ let dk_up_ua = ik_up_ua - ik_q_ua
 * Both peak at an edge's start, where r takes the input's step through the
 * Miller capacitor and gh follows it, so they are not the core's slew nor the
 * gate's limit; the slew bench measures those (design review R14).
-let sr = abs(deriv(v(xdut.xo.r)))/1e6
-let sg = abs(deriv(v(xdut.xo.gh)))/1e6
+let sr = abs(deriv(v(xdut.r)))/1e6
+let sg = abs(deriv(v(xdut.gh)))/1e6
 meas tran core_slew_vus max sr from=60u to=113u
 meas tran gate_slew_vus max sg from=60u to=113u
 print icoil_pk_ma dk_dn_ua dk_up_ua

@@ -10,7 +10,8 @@
 * (0 if it was there already, 1000 when either band is missed), ipk_small_ma (the peak smaller
 * power-device current over power-up to 75 us and power-down from 135 us; the input step between is
 * the shoot bench's matter), glitch_ma (the largest coil current before both of the driver's
-* rails, vdd and vbuf, are up) and vgs_hi_max_v, vgs_lo_max_v.
+* rails, vdd and vbuf, are up), vgs_hi_max_v, vgs_lo_max_v and holdg_delay_us (holdg's last fall
+* after hold's, over power-up; with a supply absent hold never falls and it is not measured).
 .param seq=1
 .param t_buf={seq==1 ? 0 : seq==2 ? 20u : 10u}
 .param t_dd={seq==1 ? 10u : seq==2 ? 0 : 20u}
@@ -33,8 +34,10 @@ Rcoil  coil  vmid 10
 * a marker for the control block: 0 until both of the driver's rails are up, then 1
 Vmark  mark  0 pwl(0 0 {t_drv} 0 {t_drv+1n} 1)
 Rmark  mark  0 1meg
+* the absent supply's number, for the control block
+Vmiss  missv 0 {miss}
 .control
-save v(mark) i(vacoil) i(vapd) i(vaps) v(xdut.xo.gh) v(xdut.oi) v(xdut.xo.xoc.gl)
+save v(mark) v(missv) i(vacoil) i(vapd) i(vaps) v(xdut.xo.gh) v(xdut.oi) v(xdut.xo.xoc.gl)
 save all
 tran 20n 190u 0 50n
 * every node, for the terminal voltages of every hv device (tools/stress.py)
@@ -61,4 +64,15 @@ let vgshi = v(xdut.xo.gh) - v(xdut.oi)
 meas tran vgs_hi_max_v max vgshi
 meas tran vgs_lo_max_v max v(xdut.xo.xoc.gl)
 print settle_us ipk_small_ma
+* holdg's fall after hold's at power-up: the gates are released last (design review H3).
+* With a supply absent hold never falls, so there is nothing to measure.
+let hmid = v(xdut.xo.hold) - v(vbuf)/2
+let gmid = v(xdut.xo.holdg) - v(vbuf)/2
+let missing = v(missv)[0]
+if missing < 0.5
+  meas tran t_hold when hmid=0 fall=last from=0 to=75u
+  meas tran t_holdg when gmid=0 fall=last from=0 to=75u
+  let holdg_delay_us = (t_holdg - t_hold)*1e6
+  print holdg_delay_us
+end
 .endc

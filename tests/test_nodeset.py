@@ -27,6 +27,8 @@ def point(shift):
     nodes["v(xdut.xo.gh)"] = 1.5 + shift
     nodes["v(xdut.xo.xoc.xblo_db)"] = 0.74 - shift / 2
     nodes["v(xdut.xo.xoc.gl)"] = 0.65 - shift
+    nodes["v(xdut.xo.xhi.xota_pd)"] = 2.5 + shift / 4
+    nodes["v(xdut.xo.xxs.pdn)"] = 3.0 - shift / 3
     nodes["v(xdut.oi)"] = 0.9
     nodes["v(vdd)"] = 1.79977
     nodes["v(n.xdut.xo.xhi.xmpo.nsg13_hv_pmos#gp)"] = 2.1
@@ -72,6 +74,12 @@ def test_files(tmp_path):
     assert ".nodeset v(xdut.xoc.xblo.db)=0.74" in open_text.splitlines()
     gl = [l for l in top_text.splitlines() if l.startswith(".nodeset v(xdut.xo.xoc.gl)=")][0]
     assert "nodeset_u" in gl
+    # every other block's inner nodes likewise, under both names where nested
+    assert ".nodeset v(xdut.xo.xxs.pdn)=3" in top_text.splitlines()
+    assert ".nodeset v(xdut.xo.xhi.xota_pd)=2.5" in top_text.splitlines()
+    assert ".nodeset v(xdut.xo.xhi.xota.pd)=2.5" in top_text.splitlines()
+    assert ".nodeset v(xdut.xhi.xota.pd)=2.5" in open_text.splitlines()
+    assert not any("nodeset_u" in l for l in top_text.splitlines() if ".xxs." in l or ".xhi." in l)
 
 
 def test_node_missing_at_a_load_fails(tmp_path):

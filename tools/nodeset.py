@@ -4,19 +4,21 @@
 # ------------------------------------------------------------------------------
 """Turns the node voltages that the nodes bench wrote at DC loads of -40, 0 and
 +40 mA (an ngspice ASCII raw file of one operating point) into two nodeset
-files. Each node's guess is the parabola through its three values in
-u = (vout0 - vdd/2)/0.4 V, the load in units of 40 mA that a deck sets through
-its output level vout0, so a deck at rest or at either 40 mA load starts from
-the driver's own point (nodeset_u is u). POMMEL_INC is for decks that instance the top pommel as
-xdut (every node below xdut), OPEN_INC for decks that instance pommel_open as
-xdut (the nodes below xdut.xo, renamed xdut.*, and the top's oi as the deck's
-oi). out_core's inner nodes are named
-as in its extraction (buf_lo's as xblo_NAME); each of buf_lo's also gets its
-schematic name, xblo.NAME, for runs on the schematic. ngspice passes over a
-nodeset of a node that a netlist does not have, with a warning, but only when its
-value is a number (an expression there stops the run), so out_core's inner
-nodes, which each netlist has under one of its two names only, take their value
-at rest.
+files. POMMEL_INC is for decks that instance the top pommel as xdut (every node
+below xdut), OPEN_INC for decks that instance pommel_open as xdut (the nodes
+below xdut.xo, renamed xdut.*, and the top's oi as the deck's oi).
+
+The top's nets, which every netlist has, take the parabola through their three
+values in u = (vout0 - vdd/2)/0.4 V, the load in units of 40 mA that a deck sets
+through its output level vout0 (nodeset_u is u), so a deck at rest or at either
+40 mA load starts from the driver's own point. A node inside a block takes its
+value at rest as a plain number: ngspice passes over a nodeset of a node that a
+netlist does not have, with a warning, but only when its value is a number (an
+expression there stops the run), and a block's inner nodes differ between its
+schematic and its extraction. A block's subcircuit inside a drawn block is named
+xblo.NAME in the schematic and xblo_NAME in the extraction; each such node is
+written under both names. out_core's gl and repl, which both netlists name so and
+which move with the load, keep their parabola.
 
 Usage: python3 tools/nodeset.py SINK_RAW REST_RAW SOURCE_RAW POMMEL_INC OPEN_INC COMMAND
 """
@@ -29,9 +31,10 @@ TOP = "xdut."
 OPEN = "xdut.xo."
 # the top's nets that decks of pommel_open bring out under their own names
 OPEN_PORTS = {"xdut.oi": "oi"}
-EXTRACTED_BUF_LO = ".xoc.xblo_"
-# out_core's nets that its schematic and its extraction both name so
-CORE_PORTS = {"gl", "repl"}
+# subcircuits inside drawn blocks: the extraction's prefix and the schematic's, longest first
+NESTED = ((".xoc.xblo_xota_", ".xoc.xblo.xota."), (".xoc.xblo_", ".xoc.xblo."), (".xhi.xota_", ".xhi.xota."))
+# inner nets that both netlists name so and that move with the load
+LOAD_NETS = {"xoc.gl", "xoc.repl"}
 SAME = 1e-6
 
 
@@ -86,9 +89,15 @@ def guess(vm, v0, vp):
 
 
 def aliases(name):
+    """The node under its own name and under the other netlist's name, if a nested one."""
     yield name
-    if EXTRACTED_BUF_LO in name:
-        yield name.replace(EXTRACTED_BUF_LO, ".xoc.xblo.")
+    for extracted, schematic in NESTED:
+        if extracted in name:
+            yield name.replace(extracted, schematic)
+            return
+        if schematic in name:
+            yield name.replace(schematic, extracted)
+            return
 
 
 def render(rows, command, prefix_from, prefix_to):
@@ -105,7 +114,8 @@ def render(rows, command, prefix_from, prefix_to):
             mapped = OPEN_PORTS[name]
         else:
             continue
-        inner = ".xoc." in mapped and mapped.split(".xoc.", 1)[1] not in CORE_PORTS
+        below = name[len(OPEN):] if name.startswith(OPEN) else ""
+        inner = "." in below and below not in LOAD_NETS
         for node in aliases(mapped):
             lines.append(f".nodeset v({node})={f'{v0:.12g}' if inner else guess(vm, v0, vp)}")
     return "\n".join(lines) + "\n"
