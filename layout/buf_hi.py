@@ -8,6 +8,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import draw
 from draw import (g, rect, cuts, via, tap, label, strip, bar_y, gate_stack, tab,
                   place_mos as draw_mos, place_res as draw_res, start, finish)
 
@@ -159,8 +160,11 @@ X_JOIN = 1.0                           # first junction column
 lower = {n for m in NMOS for n in m[1:4]} | {n for r in RES if r[7] == "n" for n in r[1:3]}
 upper = {n for m in PMOS for n in m[1:4]} | {n for r in RES if r[7] == "p" for n in r[1:3]}
 upper |= {r[0] + "_mid" for r in RES if r[0] in DEGEN.values()}
-lower, upper = sorted(lower), sorted(upper)
-joined = sorted((set(lower) & set(upper)) | set(PORTS))
+# The hiz lines keep to the end of each band and of the columns: beside gh the hiz track took
+# gh's fall at a load reversal into holdg (design review R4).
+LOGIC = ("hiz", "hizb")
+lower, upper = draw.track_order(lower, LOGIC), draw.track_order(upper, LOGIC)
+joined = draw.track_order((set(lower) & set(upper)) | set(PORTS), LOGIC)
 y_track = {("n", net): Y_CH + 0.6 * i for i, net in enumerate(lower)}
 Y_CH_UP = Y_CH + 0.6 * len(lower) + 0.6
 y_track.update({("p", net): Y_CH_UP + 0.6 * i for i, net in enumerate(upper)})
@@ -234,6 +238,25 @@ for i, net in enumerate(joined):
     rect("Metal3", jx - 0.15, min(ys), jx + 0.15, max(max(ys), min(ys) + 0.5))
 for (row, net), (x1, x2) in spans.items():
     rect("Metal2", x1 - 0.3, y_track[(row, net)], x2 + 0.3, y_track[(row, net)] + 0.3)
+
+#---- gate capacitor on gh ------------------------------------------------------
+# A cmim over the rows; each plate drops to Metal4 and runs left to its net's column.
+CAP = 18.0
+x_cap, y_cap = X_ROW + 30.0, Y_N - 2.0
+cy = y_cap + 2.6
+draw.pcell("cmim", x_cap + 0.6, cy, w=f"{CAP}u", l=f"{CAP}u")
+px, py = x_cap + 1.8, y_cap + 0.7
+rect("TopMetal1", px - 0.85, py - 0.7, px + 0.85, cy + 1.0)
+cuts("TopVia1", px - 0.21, py - 0.21, px + 0.21, py + 0.21, 0.42, 0.42)
+rect("Metal5", px - 0.7, py - 0.7, px + 0.7, py + 0.7)
+via("Metal4", px - 0.6, py - 0.6, px + 0.6, py + 0.6)
+qx, qy = x_cap + 0.6 + CAP - 0.7, cy + 0.7
+via("Metal4", qx - 0.4, qy - 0.4, qx + 0.4, qy + 0.4)
+for net, xe, ye in (("gh", px, py), ("vss", qx, qy)):
+    jx = X_JOIN + 0.6 * joined.index(net) + 0.15
+    rect("Metal4", jx - 0.15, ye - 0.3, xe, ye + 0.3)
+    cuts("Via3", jx - 0.095, ye - 0.095, jx + 0.095, ye + 0.095)
+    rect("Metal3", jx - 0.15, ye - 0.3, jx + 0.15, y_track[("n", net)] + 0.3)
 
 #---- ports ---------------------------------------------------------------------
 # Each on its track, reaching out of the block's left edge by a short Metal2 stub

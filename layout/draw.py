@@ -14,7 +14,7 @@ RCUT = {"Cont": 22.0, "Via1": 20.0, "Via2": 20.0, "Via3": 20.0, "Via4": 20.0}
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
           "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
           "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-          "TopVia1": (125, 0), "TopMetal1": (126, 0)}
+          "TopVia1": (125, 0), "TopMetal1": (126, 0), "ThickGateOx": (44, 0)}
 PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2)}
 VIA = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
@@ -116,6 +116,11 @@ def label(metal, x1, y1, x2, y2, name):
     rect(metal, x1, y1, x2, y2)
     top.shapes(pin_layer[metal]).insert(db.DBox(g(x1), g(y1), g(x2), g(y2)))
     top.shapes(pin_layer[metal]).insert(db.DText(name, db.DTrans(db.DVector(g((x1 + x2) / 2), g((y1 + y2) / 2)))))
+
+
+def track_order(nets, last=()):
+    """Nets sorted, those of last at the end: logic lines kept off the signal tracks."""
+    return sorted(nets, key=lambda n: (n in last, n))
 
 
 def gaps(x1, x2, blocked, clear):
@@ -235,3 +240,58 @@ def place_res(terminals, x, y, kind, a, b, w, length, bends, row):
         via("Metal2", cx_ - 0.2, cy_ - 0.2, cx_ + 0.2, cy_ + 0.2)
         terminals[row].append((net, cx_, cy_ + 0.2 if row == "n" else cy_ - 0.2))
     return x + box.width()
+
+
+#---- matched strips on a channel ------------------------------------------------
+# A strip written as letters: one letter a finger, D a dummy on the strip's source net,
+# nets[letter] = (device, drain, gate[, own source]); two fingers share each drain column.
+def strip_nets(fingers, source, nets):
+    """Columns and gates of a strip: drain columns alternate with source columns."""
+    first = len(fingers) - len(fingers.lstrip(fingers[0]))
+    own = [nets[c][3] for c in fingers if c != "D" and len(nets[c]) > 3]
+    source = own[0] if own else source
+    cols = []
+    for k in range(len(fingers) + 1):
+        if (k % 2 == 0) == (first % 2 == 1):
+            owners = {fingers[i] for i in (k - 1, k) if 0 <= i < len(fingers)}
+            assert len(owners) == 1, f"{fingers}: drain column {k} is shared by {owners}"
+            c = owners.pop()
+            cols.append(source if c == "D" else nets[c][1])
+        else:
+            cols.append(source)
+    return cols, [source if c == "D" else nets[c][2] for c in fingers]
+
+
+def leg(w, length, bends):
+    """A bent resistor's leg: Magic's length (legs plus ps + 2 w a bend) is the schematic's l."""
+    return g((length - bends * (0.18 + 2 * w)) / (bends + 1))
+
+
+def place_cols(kind, x, y0, wf, l, cols, gates, bar_up, body, tie_y, term, rail, gate_ext=0.0):
+    """A strip whose columns, but the rail's, drop onto the channel; body columns tie down."""
+    colx, bars = strip(kind, x, y0, wf, l, cols, gates, bar_up, gate_ext)
+    if wf >= 1.0:
+        pad = (y0 + wf - 0.7, y0 + wf - 0.15) if bar_up else (y0 + 0.15, y0 + 0.7)
+    else:
+        # a narrow finger's column runs on past the active, away from the gate bar, to take its vias
+        pad = (y0 - 0.6, y0 + wf) if bar_up else (y0, y0 + wf + 0.6)
+    for k, net in enumerate(cols):
+        if net == body:
+            rect("Metal1", colx[k] - 0.145, tie_y, colx[k] + 0.145, y0 if bar_up else y0 + wf)
+        if net != rail:
+            rect("Metal1", colx[k] - 0.145, pad[0], colx[k] + 0.145, pad[1])
+            tab(colx[k], *pad)
+            term.append((net, colx[k], pad[0] if bar_up else pad[1]))
+    return colx, bars
+
+
+def gate_terms(x, y0, wf, l, cols, bars, bar_up, term, at=None):
+    """One stack a gate run, mid-run or at the given x; runs tied to an end column need none."""
+    n = len(cols) - 1
+    b1, b2 = bar_y(y0, wf, bar_up)
+    for net, xa, xb, k, j in bars:
+        if (k == 0 and cols[0] == net) or (j == n - 1 and cols[n] == net):
+            continue
+        gx = at if at is not None else x + 0.34 + (0.38 + l) * ((k + j) // 2) + l / 2
+        gate_stack(gx, y0, wf, bar_up, "Metal3")
+        term.append((net, gx, b1 if bar_up else b2))

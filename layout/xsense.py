@@ -7,6 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import klayout.db as db
+import draw
 from draw import (g, rect, cuts, via, stack, pcell, tap, ring, label, strip, bar_y, gate_stack, tab,
                   place_mos as draw_mos, place_res as draw_res, start, finish)
 
@@ -179,7 +180,10 @@ LIMIT_COLS = limit_columns()
 SENSE_COLS = sense_columns()
 lower_nets = {n for m in NMOS + [MC] + PMOS_LOW for n in m[1:4]} | set(sum(PAIR_COLS, []))
 upper_nets = {n for m in PMOS for n in m[1:4]} | set(sum(LIMIT_COLS, [])) | set(sum(SENSE_COLS, []))
-joined = sorted(lower_nets & upper_nets)
+# The logic lines keep to the end of each band and of the columns: beside pdn the test track
+# took its fall at a load reversal (design review R4).
+LOGIC = ("test", "testb", "hold", "holdb", "good", "goodb")
+joined = draw.track_order(lower_nets & upper_nets, LOGIC)
 X_ROW = X_JOIN + 0.6 * len(joined) + 1.5
 
 
@@ -234,7 +238,7 @@ vbuf_well = next(w_ for w_ in wells if w_[0] == "vbuf")
 rect("Metal1", iso[2] - 0.6, Y_N - 1.75, vbuf_well[1], Y_N - 1.25)
 
 #---- channel tracks ---------------------------------------------------------------
-lower, upper = sorted(lower_nets), sorted(upper_nets)
+lower, upper = draw.track_order(lower_nets, LOGIC), draw.track_order(upper_nets, LOGIC)
 y_track = {("n", net): Y_CH + 0.6 * i for i, net in enumerate(lower)}
 Y_CH_UP = Y_CH + 0.6 * len(lower) + 0.6
 y_track.update({("p", net): Y_CH_UP + 0.6 * i for i, net in enumerate(upper)})

@@ -108,5 +108,5 @@ XMr2  nh   hr   vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1
 XMr3  nr   hold vbuf vbuf sg13_hv_pmos w=2u l=0.4u ng=1
 XMr4  nh   hr   nr   vbuf sg13_hv_pmos w=2u l=0.4u ng=1
 XMgp  holdg nh  vbuf vbuf sg13_hv_pmos w=8u l=0.4u ng=2     ; drives both buffers' switches
-XMgn  holdg nh  vss  vss  sg13_hv_nmos w=4u l=0.45u ng=1
+XMgn  holdg nh  vss  vss  sg13_hv_nmos w=12u l=0.45u ng=3    ; wide: holds holdg at vss while gh and gl swing at a load reversal
 .ends bias

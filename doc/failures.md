@@ -455,3 +455,77 @@ from the schematic (transistor-level netlists of spice/, the kit's models), in t
   iout_ma with its last definition, as the element lines do, so the nodesets do take the run's
   load; the difference is in the fallback's path, which moves with the netlist (see "Operating
   point: the fallback stopped at random"). The rows stand in signoff/pending.
+
+## Stress at ff_cold: hv logic on reduced rails (three tries)
+- What: after the bias block's node split the three stress rows still stand at 3.923 V (hiz),
+  3.768 V (start) and 3.768 V (absent) at ff_cold. A listing of every hv device over 3.6 V in the
+  hiz run at ff_cold (all nodes saved, signoff sim on this revision) gave 361 separate events:
+  about 300 sub-ns kicks of 20-100 mV past a rail on the output of every hv inverter and on the
+  gates it drives, at each edge of hold, holdg, good and the shifters, and a few analog nodes
+  driven past a rail for microseconds in hiz while the bench moves out (gh and xk 0.29 V under
+  vss, buf_lo's gl, sm and repl 0.17-0.31 V under, xsense's common source s 0.32 V over vbuf when
+  hold switches its bias off).
+- Cause: at ff_cold vbuf is 3.6 V, so any device with one terminal on a rail and another on a
+  node that swings the full rail sits at 3.6 V less the 0.2 mV that the bench's 0.5 Ohm leaves.
+  Full-swing logic puts every inverter there, so any kick fails the row; a stiffer driver makes
+  the kick smaller but never zero.
+- Try 1 (a scratch copy, not committed): every hv inverter's pull-up sourced from a rail
+  vlh = vbuf - 0.35 V and its pull-down from vll = 0.35 V, both ideal, so that no logic node
+  rests on a rail; and a PMOS cascode with its gate on vss under the four PMOS that drive the
+  nodes pulled under vss (buf_ota's XMpo, buf_lo's XMpi, xsense's XMpo and XMpf). hiz at ff_cold
+  3.923 to 3.734 V (361 events to 4, the worst buf_hi's XMpi as rep dips 0.13 V under vss at the
+  exit); start order 1 at ff_cold 3.768 to 3.611 V (core_amp's XM11 as r passes vbuf by 11 mV at
+  power-up, and the release delay's XMcw at power-down).
+- Try 2: the same rails from diode-connected hv devices (100u/1u, 2 uA each from ideal sources,
+  2 pF of cmim). hiz at ff_cold 3.6146 V (buf_lo's XMnbc, its node pc 15 mV under vss for 7 us
+  while the bench pulls out to 0 V in hiz, then 3.604 V on the release delay's gd and 3.602 V on
+  xsense's vref); start order 1 at ff_cold stopped at 17 us ("timestep too small") where the vdd
+  detector trips.
+- Try 3: the rails' currents from iref copies in bias, the NOR and the latch keepers back on
+  vss. The diodes sit at 0.59 V (vll) and vbuf - 0.66 V (vlh) at ff_cold, and at 0.37-0.65 V and
+  0.39-0.73 V over the corners (2 uA, measured). With a logic low at 0.59 V every NMOS switch with
+  its source on vss half conducts: the release delay's XMdr outran its 0.25 uA charge, good
+  never rose and hiz was never left. The same at tt with seq 1 ran with no device over 3.6 V.
+- Fix: not found in this revision. The three tries show that the class yields to logic whose
+  levels stay 0.3-0.4 V inside the rails (no kick then reaches a rail) with cascodes under the
+  few PMOS that drive nodes pulled past a rail, but the rails need a low-voltage shunt reference
+  at about 0.35 V from each rail; a diode of the kit's hv devices sits too far in, and the
+  switches that must stay off (XMdr, the buffers' XMhd, buf_ota's XMhs and XMphs) then need
+  full-swing gates of their own. The rows stay in signoff/pending with the landed figures.
+  absent was not run in these tries; its worst event is start's at power-up.
+
+## Outer loop phase margin at ss, 1.62 V, 125 C, bcs
+- What: stab at the crossing ss, 1.62 V, 125 C, bcs passives, -40 mA gave 55.5 deg on this
+  revision (59.5 deg in doc/sweep.md, which ran before buf_lo's Miller zero), 0.5 deg over the
+  row and under the plan's 62 deg.
+- Cause: with bcs passives core_amp's 6.3 kOhm zero resistor sits low, so its lead comes too late
+  for the crossing at 3.35 MHz.
+- Tries (schematic blocks, extracted out_core, -40 mA): Rz 4.7 kOhm 52.6 deg; 8.4 kOhm 59.3;
+  10.5 kOhm 62.8; Cc 2.65 pF 62.9 deg but the crossing falls to 2.85 MHz; 2.65 pF with 8.4 kOhm
+  66.8 deg at 2.90 MHz.
+- Fix: XRZ 24 to 40 um (10.5 kOhm), which keeps the crossing (3.48 MHz there). At -40 mA it gives
+  84.0 deg at tt, 72.1 at ss_hot, 85.4 at ss_skew, 86.7 at ss_cold, 85.6 at ff_cold (8.5 MHz,
+  gain margin 18 dB at 50 MHz), and at the crossings 95.6 (ss_cold_skew), 63.8 (ff_hot_low),
+  83.8 (sf), 84.2 (fs); ss_hot_bcs and ff_hot_low at 0 and +40 mA 77.5-87.3 deg.
+
+## Drawn blocks: failures met by their designers
+- xsense: XCf as one 80 x 80 um cmim failed MIM.g, since the kit allows 5625 um^2 per MIM; it is
+  two MIMs in parallel, which LVS merges by area. A Metal5 sheet over the resistor field failed
+  Slt.c.M5 (Metal5 over 30 um wide needs slits); the bottom plates now join through a narrow
+  strip. A first LVS joined vf and cg, whose Metal3 columns from the two top plates stood at one
+  x; each exit has its own column now.
+- lvlshift: the first extraction read level_err_mv 542 at ss_hot and a 16.2 ns delay, since the
+  p and q tracks were neighbours and outb ran beside p (14 and 11 fF of coupling as Miller
+  capacitance on the weak latch); a fixed track order with a supply track between p and q and
+  0.6 um round them gave 13.8 ns. The two MIMs' Metal5 plates (q and vss) touched and their
+  TopMetal1 plates broke TM1.b; they are 7 um apart now.
+- buf_hi: junction columns of port nets that sit in one row only were 0.3 um squares (M3.d);
+  each is at least 0.5 um tall now.
+- Whole driver: with xsense extracted every run stopped on ".nodeset syntax error", since the
+  generated nodesets gave expressions to nodes inside the kit's resistor and capacitor
+  subcircuits, which an extraction does not have. tools/nodeset.py now writes expressions only
+  for the top's nets (and out_core's gl and repl), and every node inside a block as a number,
+  which ngspice passes over where missing.
+- absent: the holdg delay's measure finds no fall of hold with a supply absent, and signoff
+  then leaves every row of the bench unmeasured; start.sp measures it only when no supply is
+  absent.
