@@ -12,9 +12,12 @@ pommel-drive design review
 The plan was reviewed before design by three readers, each hunting one kind of
 failure (ordinary operation, limits and mode changes, budgets). A second reading
 added S1 and S2, and a review of the cross-current loop at large signal added
-D1 to D5. Every finding is owed a bench, a row or a test. Status is that of the
-sign-off run named in the README (``signoff run signoff/pommel.toml``), on the
-schematic blocks with the extracted out_core unless the row says otherwise.
+D1 to D5. A review of the landed design before the other blocks were drawn
+added L4 to L8, and a review of the plan for drawing every block, the macro and
+the H-bridge added H1 to H5. Every finding is owed a bench, a row or a test.
+Status is that of the sign-off run named in the README
+(``signoff run signoff/pommel.toml``), with every block simulated from its
+extracted layout unless the row says otherwise.
 
 2. Findings
 -----------
@@ -151,8 +154,8 @@ for none, and what covers it.
      - the clip is on the sense current (0 to 2 Ix) before the average; the
        authority (2.2 uA) is sized from the open-loop spread
      - row ``shoot_after_load``; ``make spread`` gives each block's share of
-       the open-loop spread (built; on this revision its per-block reruns
-       stopped before a figure, signoff/pending)
+       the open-loop spread (built; its per-block reruns still stop at random
+       at the supply-good release, signoff/pending)
    * - D4
      - A loop that trains only at crossings drifts under continuous drive
      - major
@@ -164,3 +167,72 @@ for none, and what covers it.
      - major
      - the rule is held on the crossing current itself
      - drive and shoot print the crossings and K; row ``shoot_mismatch``
+   * - L4
+     - The replica-width fault moves the model's Iq from 0.46 to 1.35 mA, but
+       only the transistor row iq catches it
+     - minor
+     - a row on the model's own operating point
+     - row ``model_iq`` (0.2 to 1.0 mA); the fault ``buf_hi_replica_wide``
+       now fails it
+   * - L5
+     - A DC part in the excitation walks node K toward its authority's end
+     - major
+     - stated in the datasheet (section 6.1) from a recorded run
+     - bench ``dcload`` (``signoff/sweep/long.toml``): crossings at most
+       1.39 mA at +-2 and +-5 mA at five corners; K inside its authority at
+       +-2 mA, at its end at ss_cold with +5 mA
+   * - L6
+     - A long hiz lets xsense's held average droop, and Iq after the exit rises
+     - minor
+     - stated in the datasheet (section 6.1) from a recorded run, xsense drawn
+     - bench ``hizlong``: Iq 40-60 us after a 20 ms hiz 0.476-0.482 mA at four
+       corners (0.454-0.478 before it); the 20 ms run at ss_cold stopped
+   * - L7
+     - Phase margin 59.5 deg at a crossing (ss, 1.62 V, 125 C, bcs), 55.5 deg
+       on the landed design, under the plan's 62 deg
+     - major
+     - core_amp's zero resistor 6.3 to 10.5 kOhm
+     - stab at the crossings (``make sweep``, doc/sweep.md) and row
+       ``phase_margin``
+   * - L8
+     - Files open with a paragraph, not the ruled banner; bias's reasons
+       below its devices
+     - minor
+     - banner and reasons beside the devices in every file touched
+     - read, not checked by a tool
+   * - H1
+     - Once buf_hi and xsense are drawn, a fault patched into their schematic
+       never reaches the extraction that the benches simulate
+     - major
+     - each circuit fault patches the schematic and the block's layout script,
+       built by ``make layout``
+     - faults ``buf_hi_replica_wide`` (row ``model_iq``) and
+       ``test_mirror_ratio`` (row ``test_pin``), every block drawn
+   * - H2
+     - Extraction renames inner nodes: nodesets and device probes stop
+     - major
+     - K's injection read by a deck ammeter between xks and xkb; nodesets give
+       expressions only to nets that every netlist names so, a number to the
+       rest (passed over where missing)
+     - drive, shoot and record print K with every block drawn;
+       ``tests/test_nodeset.py``; the macro's connectivity cell is not built
+       yet
+   * - H3
+     - bias's node hd served the vdd detector and the gate-release delay: holdg
+       fell 38 ns after hold, and hold fed the vdd detector
+     - serious
+     - the delay on a node of its own (hr); nodesets a set for each supply pair,
+       so that Newton finds the cold corners' points
+     - rows ``holdg_delay_start`` and ``holdg_delay_hiz`` (at least 0.5 us);
+       the README counts the runs that take the transient fallback
+   * - H4
+     - In the twin, a side that is down is driven by the other through the coil
+     - serious
+     - one hold for both sides
+     - not built yet (the H-bridge twin)
+   * - H5
+     - CI past 2 CPU-hours once every block is drawn and the twin is added
+     - major
+     - merged fingers in every extraction; a CPU line per configuration; the
+       nodesets that cut the transient fallback
+     - ``.ci/run`` prints each configuration's CPU time; README section 2

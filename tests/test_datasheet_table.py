@@ -56,3 +56,9 @@ def test_row_missing_from_signoff_fails():
 def test_markers_needed():
     with pytest.raises(ValueError):
         datasheet_table.replace("no markers here", "table")
+
+
+def test_source_names_the_netlist():
+    assert datasheet_table.source("iq", "layout") == "extracted layout"
+    assert datasheet_table.source("iq", "schematic") == "schematic"
+    assert datasheet_table.source("model_iq", "layout").startswith("model")

@@ -55,15 +55,15 @@ def values_of(path):
 
 # ---- table -------------------------------------------------------------------
 def source(name, netlist):
-    if name in ("model_agreement", "thd_model"):
-        return "model against schematic blocks with extracted out_core"
+    if name in ("model_agreement", "thd_model", "model_iq"):
+        return "model, fitted to the blocks as signed off"
     if name in ("register_bench", "register_reset"):
         return "RTL in Icarus"
     if name.startswith("register_"):
         return "routed register (OpenROAD)"
     if netlist == "layout":
-        return "extracted out_core"
-    return "schematic blocks, extracted out_core"
+        return "extracted layout"
+    return "schematic"
 
 
 def verdicts_of(path):

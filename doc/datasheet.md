@@ -219,56 +219,130 @@ The register is timed with sclk at 10 MHz and csn as a second clock (rtl/pommel_
 | hold | vdd, vbuf or iref not good | as high impedance; released 2.5-3 us after the last supply is good, gates last |
 
 On leaving high impedance or hold, core_amp and the loop are released first and the buffers'
-gates about 1 us later, slew-limited, so neither device overshoots its quiescent current.
+gates about 1.3-2.3 us later (rows holdg_delay_start and holdg_delay_hiz), slew-limited, so
+neither device overshoots its quiescent current.
+
+### 6.1 Limits of use
+
+The cross-current loop averages the sense current over about 140 us, so a DC part in the
+excitation shifts its state. The coil's mid-rail is the user's, and the table below gives the
+crossings and node K's injection with a DC load current beside a 35 mA, 100 kHz sine, read over
+the last two cycles of 600 us (bench dcload, `signoff sim signoff/sweep/long.toml dcload --corner
+tt,ss_cold,ss_hot,ss_skew,ff_cold --at idc_ma=-5,-2,2,5`, run on this design with core_amp and bias
+from their schematics and the other blocks extracted). K's authority is about +-2.2 uA.
+
+| DC load | Smaller device at the crossings, worst corner | K over the cycle, worst corner |
+|---|---|---|
+| -5 mA | 0.56 mA (ss_hot) | -2.29 to -0.99 uA (ss_cold) |
+| -2 mA | 0.62 mA (ss_skew) | -2.06 to 0.11 uA (ss_cold) |
+| +2 mA | 0.82 mA (ss_cold) | -0.33 to 2.13 uA (ss_cold) |
+| +5 mA | 1.39 mA (ss_cold) | 1.47 to 2.65 uA (ss_cold) |
+
+The crossings stay within 1.5 mA at every corner up to 5 mA of either sign. K stays inside its
+authority up to 2 mA of either sign at every corner; at ss_cold it reaches the end of its
+authority at 5 mA. The largest DC load current that keeps both at the five corners is therefore
+2 mA, measured at 2 and 5 mA; between them it was not run.
+
+Through high impedance xsense holds its average on a capacitor whose switch leaks. Iq read 40-60 us
+after leaving a hiz of 1, 5 and 20 ms (bench hizlong, `signoff sim signoff/sweep/long.toml hizlong
+--corner tt,ss_cold,ss_hot,ss_skew,ff_cold --at dur_ms=1,5,20`, xsense drawn and extracted, core_amp
+and bias from their schematics) stays inside the iq row's 0.2-1.0 mA:
+
+| Corner | Iq before | after 1 ms | after 5 ms | after 20 ms |
+|---|---|---|---|---|
+| tt | 0.460 mA | 0.474 | 0.474 | 0.476 |
+| ss_cold | 0.479 | 0.463 | 0.464 | not measured (the run stopped at the exit) |
+| ss_hot | 0.454 | 0.469 | 0.471 | 0.478 |
+| ss_skew | 0.457 | 0.472 | 0.474 | 0.481 |
+| ff_cold | 0.478 | 0.479 | 0.480 | 0.482 |
+
+The longest hiz measured is 20 ms, after which Iq stays within the row at four corners with a wide
+margin; longer ones were not run.
 
 ## 7. Layout
 
-The output core (out_core) is drawn with the kit's PCells by layout/out_core.py. mhi, mhir, mlo,
-mlor and msns are interdigitated with dummies at the array ends; the replicas and the sense device
-are placed common-centroid with their parents, mhi and mhir sit in an isolated p-well, and a guard
-ring surrounds the power array. buf_lo is placed beside the array. The figures below are printed by
-`make layout` on this revision (the kit's worst-case sheet and via values).
+Every analog block is drawn with the kit's PCells by one short klayout.db script (layout/BLOCK.py),
+with the drawing primitives they share in layout/draw.py; there is no placer or router. Matched
+devices sit in common-centroid strips with a dummy at each end (core_amp's input pair in one
+palindromic strip of 80 fingers, the mirror sets of both buffers and of bias on one strip each,
+xsense's sense copies on one strip on their common source), matched resistors are interleaved,
+and core_amp, xsense and bias sit inside their own substrate guard rings. mhi, mhir and xsense's
+cascode sit in the kit's isolated p-well. The areas below are the bounding boxes that the scripts
+print (`make gds` on this revision); the blocks are not yet placed into one macro.
 
-| Figure | Value |
+| Block | Size (um) | Area (mm2) |
+|---|---|---|
+| out_core (with buf_lo) | 465.7 x 49.9 | 0.0232 |
+| core_amp | 148.0 x 147.9 | 0.0219 |
+| xsense | 232.9 x 56.9 | 0.0133 |
+| bias | 104.0 x 107.2 | 0.0111 |
+| buf_hi (with its buf_ota) | 175.5 x 47.5 | 0.0083 |
+| lvlshift, two instances | 47.3 x 28.5 each | 0.0026 |
+| Sum of the blocks | | 0.0806 |
+
+The strap resistance of each 40 mA path in out_core, printed by its script with the kit's
+worst-case sheet and via values, is carried by the top cell (spice/pommel.spice) in series with
+the pins, because the extraction is of capacitance only.
+
+| Path | Resistance |
 |---|---|
-| out_core area | 465.7 um x 49.9 um = 0.0232 mm2 |
 | pvdd pin to mhi's drains | 72.2 mOhm |
 | mhi's sources to the out pin | 69.3 mOhm |
 | mlo's drains to the out pin | 196.8 mOhm |
 | mlo's sources to the pvss pin | 184.4 mOhm |
-| sourcing path in all | 141.5 mOhm |
-| sinking path in all | 381.2 mOhm |
 
-The top cell (spice/pommel.spice) carries these strap resistances, because the extraction is of
-capacitance only. `signoff run signoff/out_core.toml` checks the drawn core with the kit's DRC and
-LVS and simulates its sink device extracted (row mlo's on-resistance above). The rest of the IP
-is not drawn; its figures come from the schematic with estimated wire loads.
+Each block has a configuration of its own, `signoff/BLOCK.toml`, with the kit's DRC and LVS and one
+row on the block alone, simulated from its extraction at tt, ss_hot and ff_cold.
+
+| Block | Row | Limit |
+|---|---|---|
+| out_core | mlo's on-resistance at 40 mA | at most 6.5 Ohm |
+| core_amp | unity-gain frequency into the buffers' input load | at least 3 MHz |
+| buf_hi | gain (gh - rep)/(r - out) at rest | 1.8 to 3.2 |
+| xsense | sense current at which node K's injection crosses zero | 20.25 to 24.75 uA |
+| bias | largest error of the four 10 uA outputs | at most 10 % |
+| lvlshift | output level error, both states; delay | at most 50 mV; at most 15 ns |
+
+The whole-driver benches of `signoff/pommel.toml` simulate every block from its extraction, with
+parallel fingers merged (tools/merge_fingers.py).
 
 ![out_core layout](out_core.png)
 
+![core_amp layout](core_amp.png)
+
+![xsense layout](xsense.png)
+
+![bias layout](bias.png)
+
+![buf_hi layout](buf_hi.png)
+
+![lvlshift layout](lvlshift.png)
+
 ## 8. Verification
 
-CI builds the register image and the drawn core from source, runs the unit tests of the project's
-own measurement scripts, and runs `signoff run` on `signoff/pommel.toml` and
-`signoff/out_core.toml`. The runs that are too long for CI are make targets whose results are
-recorded in doc/, failures included.
+CI builds the register image and every drawn block from source, runs the unit tests of the
+project's own measurement scripts, runs `signoff run` on `signoff/pommel.toml` and on each block's
+configuration, and then `make sim`. The runs that are too long for CI are make targets whose
+results are recorded in doc/, failures included.
 
 | Run | What it covers | Record |
 |---|---|---|
-| `signoff run signoff/pommel.toml` | every row of section 4.2 at the five corners; mismatch with 16 or 30 fixed seeds; the model; the register's bench, reset test and flow; the planted faults | README, section 2 |
-| `signoff run signoff/out_core.toml` | DRC, LVS and the on-resistance of the drawn core; the layout fault | README, section 2 |
+| `signoff run signoff/pommel.toml` | every row of section 4.2 at the five corners, every block extracted; mismatch with 16 or 30 fixed seeds; the model; the register's bench, reset test and flow; the planted faults | README, section 2 |
+| `signoff run signoff/BLOCK.toml` | DRC, LVS and the block's own row for each drawn block; the layout faults | README, section 2 |
 | `make sweep` | each block's shortest bench at six corner crossings and a supply cut at a 40 mA peak | doc/sweep.md |
 | `make spread` | the open-loop Iq spread with node K held, and each block's share | doc/spread.md |
 | `make record` | node K's injection at every crossing over 5 ms of drive | doc/record.md |
 | `make thd` | the model's THD against amplitude and frequency, and its spectrum | doc/thd.md |
 
-Four faults are planted as patches to a copy of the design, and the sign-off run must see each
-one fail.
+Five faults are planted as patches to a copy of the design, and the sign-off run must see each
+one fail. A circuit fault patches the device in the schematic and in its block's layout script,
+so that the slip reaches the extraction that the benches simulate.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | sense_strapped_to_out | msns's drain strapped to out in the layout | LVS of out_core |
-| buf_hi_replica_wide | buf_hi's replica source drawn ten times too wide | row iq |
+| core_amp_centroid_slip | one finger of XM1 wired as XM2's in the input pair's strip | LVS of core_amp |
+| buf_hi_replica_wide | buf_hi's replica source drawn ten times too wide | row model_iq |
 | test_mirror_ratio | the test-pin copy drawn at the sense copy's width | row test_pin |
 | reg_frame_seven | a frame applied after 7 clocks | row register_bench |
 
