@@ -10,7 +10,7 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw
 from draw import (g, rect, cuts, via, tap, label, strip, bar_y, gate_stack, tab,
-                  place_mos as draw_mos, place_res as draw_res, start, finish)
+                  place_mos as draw_mos, place_res as draw_res, stubs, columns, start, finish)
 
 #---- devices (sizes of spice/buf_hi.spice and its buf_ota) -----------------------
 # name    d       g       s       b       w     l     ng
@@ -211,33 +211,10 @@ for body, x1, x2 in wells:
 x = place_halves(x + 2.5, Y_P - H_P + 0.1, DEGEN_UNITS, DEGEN, "p")
 
 #---- stubs and tracks ----------------------------------------------------------
-spans = {}
-for row in ("n", "p"):
-    for net, tx, ty in terminals[row]:
-        yt = y_track[(row, net)]
-        if row == "n":
-            rect("Metal3", tx - 0.1, ty, tx + 0.1, yt + 0.3)
-        else:
-            rect("Metal3", tx - 0.1, yt, tx + 0.1, ty)
-        cuts("Via2", tx - 0.095, yt + 0.055, tx + 0.095, yt + 0.245)
-        lo_, hi_ = spans.get((row, net), (tx, tx))
-        spans[(row, net)] = (min(lo_, tx), max(hi_, tx))
+spans = stubs(terminals, y_track)
 
 # junction columns at the channel's left end, one a net on both sides or a port
-port_at = {}
-for i, net in enumerate(joined):
-    jx = X_JOIN + 0.6 * i + 0.15
-    ys = []
-    for row in ("n", "p"):
-        if (row, net) in spans:
-            yt = y_track[(row, net)]
-            spans[(row, net)] = (jx, spans[(row, net)][1])
-            cuts("Via2", jx - 0.095, yt + 0.055, jx + 0.095, yt + 0.245)
-            ys += [yt, yt + 0.3]
-            port_at.setdefault(net, (row, yt))
-    rect("Metal3", jx - 0.15, min(ys), jx + 0.15, max(max(ys), min(ys) + 0.5))
-for (row, net), (x1, x2) in spans.items():
-    rect("Metal2", x1 - 0.3, y_track[(row, net)], x2 + 0.3, y_track[(row, net)] + 0.3)
+port_at = columns(joined, spans, y_track, X_JOIN)
 
 #---- gate capacitor on gh ------------------------------------------------------
 # A cmim over the rows; each plate drops to Metal4 and runs left to its net's column.

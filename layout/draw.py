@@ -242,6 +242,44 @@ def place_res(terminals, x, y, kind, a, b, w, length, bends, row):
     return x + box.width()
 
 
+#---- channel ------------------------------------------------------------------------
+# Each terminal drops a Metal3 stub onto its net's Metal2 track, y_track[(row, net)]; a net on
+# both sides of the channel, or a port, is joined by a Metal3 column at the channel's left end.
+def stubs(terminals, y_track):
+    """Draw every terminal's stub; return each track's x span."""
+    spans = {}
+    for row in ("n", "p"):
+        for net, tx, ty in terminals[row]:
+            yt = y_track[(row, net)]
+            if row == "n":
+                rect("Metal3", tx - 0.1, ty, tx + 0.1, yt + 0.3)
+            else:
+                rect("Metal3", tx - 0.1, yt, tx + 0.1, ty)
+            cuts("Via2", tx - 0.095, yt + 0.055, tx + 0.095, yt + 0.245)
+            lo_, hi_ = spans.get((row, net), (tx, tx))
+            spans[(row, net)] = (min(lo_, tx), max(hi_, tx))
+    return spans
+
+
+def columns(joined, spans, y_track, x0):
+    """Draw a junction column a net from x0 on, and every track; return each net's (row, y)."""
+    port_at = {}
+    for i, net in enumerate(joined):
+        jx = x0 + 0.6 * i + 0.15
+        ys = []
+        for row in ("n", "p"):
+            if (row, net) in spans:
+                yt = y_track[(row, net)]
+                spans[(row, net)] = (jx, spans[(row, net)][1])
+                cuts("Via2", jx - 0.095, yt + 0.055, jx + 0.095, yt + 0.245)
+                ys += [yt, yt + 0.3]
+                port_at.setdefault(net, (row, yt))
+        rect("Metal3", jx - 0.15, min(ys), jx + 0.15, max(max(ys), min(ys) + 0.5))
+    for (row, net), (x1, x2) in spans.items():
+        rect("Metal2", x1 - 0.3, y_track[(row, net)], x2 + 0.3, y_track[(row, net)] + 0.3)
+    return port_at
+
+
 #---- matched strips on a channel ------------------------------------------------
 # A strip written as letters: one letter a finger, D a dummy on the strip's source net,
 # nets[letter] = (device, drain, gate[, own source]); two fingers share each drain column.

@@ -5,7 +5,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import rect, cuts, via, pcell, tap, label, strip, bar_y, gate_stack, tab, start, finish
+from draw import (rect, cuts, via, pcell, tap, label, strip, bar_y, gate_stack, tab, stubs, columns,
+                  start, finish)
 
 #---- devices (sizes of spice/lvlshift.spice) ------------------------------------
 # name    kind      d       g       s       b       w     l
@@ -149,33 +150,10 @@ for body, x1, x2 in wells:
     tap(x1, Y_P + 1.0, x2, Y_P + 2.0, False)
 
 #---- stubs and tracks ----------------------------------------------------------
-spans = {}
-for row in ("n", "p"):
-    for net, tx, ty in terminals[row]:
-        yt = y_track[(row, net)]
-        if row == "n":
-            rect("Metal3", tx - 0.1, ty, tx + 0.1, yt + 0.3)
-        else:
-            rect("Metal3", tx - 0.1, yt, tx + 0.1, ty)
-        cuts("Via2", tx - 0.095, yt + 0.055, tx + 0.095, yt + 0.245)
-        lo_, hi_ = spans.get((row, net), (tx, tx))
-        spans[(row, net)] = (min(lo_, tx), max(hi_, tx))
+spans = stubs(terminals, y_track)
 
 # junction columns at the channel's left end, one a net on both sides or a port
-port_at = {}
-for i, net in enumerate(joined):
-    jx = X_JOIN + 0.6 * i + 0.15
-    ys = []
-    for row in ("n", "p"):
-        if (row, net) in spans:
-            yt = y_track[(row, net)]
-            spans[(row, net)] = (jx, spans[(row, net)][1])
-            cuts("Via2", jx - 0.095, yt + 0.055, jx + 0.095, yt + 0.245)
-            ys += [yt, yt + 0.3]
-            port_at.setdefault(net, (row, yt))
-    rect("Metal3", jx - 0.15, min(ys), jx + 0.15, max(max(ys), min(ys) + 0.5))
-for (row, net), (x1, x2) in spans.items():
-    rect("Metal2", x1 - 0.3, y_track[(row, net)], x2 + 0.3, y_track[(row, net)] + 0.3)
+port_at = columns(joined, spans, y_track, X_JOIN)
 
 #---- ports ---------------------------------------------------------------------
 for net in PORTS:

@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import (RHO, g, rect, cuts, via, pcell, tap, ring, label, gaps, strip, bar_y, gate_stack,
-                  tab, column_ohm, place_mos as draw_mos, place_res as draw_res, start, finish)
+                  tab, column_ohm, place_mos as draw_mos, place_res as draw_res, stubs, start, finish)
 
 #---- buf_lo devices (sizes of spice/buf_lo.spice and its buf_ota) -------------
 # name    d      g      s      b      w    l     ng
@@ -359,17 +359,7 @@ for name, a, b, kind, w, length, bends, row in RES:
 x_end = max(x_end, x)
 
 # stubs and tracks
-spans = {}
-for row in ("n", "p"):
-    for net, tx, ty in terminals[row]:
-        yt = y_track[(row, net)]
-        if row == "n":
-            rect("Metal3", tx - 0.1, ty, tx + 0.1, yt + 0.3)
-        else:
-            rect("Metal3", tx - 0.1, yt, tx + 0.1, ty)
-        cuts("Via2", tx - 0.095, yt + 0.055, tx + 0.095, yt + 0.245)
-        lo_, hi_ = spans.get((row, net), (tx, tx))
-        spans[(row, net)] = (min(lo_, tx), max(hi_, tx))
+spans = stubs(terminals, y_track)
 
 # junction columns at the channel's left end; Metal4 lines from the power array land here
 line_y = {"r": (A_HI + 1.0, A_HI + 1.8), "repl": (A_LO + 3.4, A_LO + 4.0), "gl": (gb[0] - 0.08, gb[1] + 0.08),
