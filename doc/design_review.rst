@@ -154,8 +154,8 @@ for none, and what covers it.
      - the clip is on the sense current (0 to 2 Ix) before the average; the
        authority (2.2 uA) is sized from the open-loop spread
      - row ``shoot_after_load``; ``make spread`` gives each block's share of
-       the open-loop spread (built; its per-block reruns still stop at random
-       at the supply-good release, signoff/pending)
+       the open-loop spread (doc/spread.md: out_core's replicas and sense
+       copy first, then buf_hi)
    * - D4
      - A loop that trains only at crossings drifts under continuous drive
      - major
@@ -191,7 +191,7 @@ for none, and what covers it.
      - Phase margin 59.5 deg at a crossing (ss, 1.62 V, 125 C, bcs), 55.5 deg
        on the landed design, under the plan's 62 deg
      - major
-     - core_amp's zero resistor 6.3 to 10.5 kOhm
+     - core_amp's zero resistor 6.3 to 12.6 kOhm
      - stab at the crossings (``make sweep``, doc/sweep.md) and row
        ``phase_margin``
    * - L8

@@ -50,7 +50,7 @@ SINGLES = {
 }
 
 # name    a     b     w   l    bends
-RZ = ("XRZ", "o1", "cz", 1, 40, 3)
+RZ = ("XRZ", "o1", "cz", 1, 48, 5)
 CC = 38.3                              # XCC, cmim, top plate cz, bottom plate r
 
 #---- rows ---------------------------------------------------------------------

@@ -94,14 +94,14 @@ XMhp2 hold hzb  vbuf vbuf sg13_hv_pmos w=8u l=0.4u ng=2
 XMhn1 hold ge   hn   vss  sg13_hv_nmos w=4u l=0.45u ng=1
 XMhn2 hn   hzb  vss  vss  sg13_hv_nmos w=4u l=0.45u ng=1
 
-*---- holdg: hold with its fall delayed ~1 us ------------------------------------
+*---- holdg: hold with its fall delayed 1.5-2.5 us -------------------------------
 * The buffers release the power gates only once core_amp and xsense have taken
 * over. The delay has its own capacitor node hr: on the vdd detector's hysteresis
 * node it emptied through Mhd in tens of ns and, in hold, pulled dd toward vbuf.
 XMhi1 holdn hold vbuf vbuf sg13_hv_pmos w=2u l=0.4u ng=1
 XMhi2 holdn hold vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1
 XMru  hr   holdn vbuf vbuf sg13_hv_pmos w=2u l=0.4u ng=1    ; recharges Ch at once in hold
-XMrd  hr   nb   vss  vss  sg13_hv_nmos w=0.5u l=8u ng=1     ; ~0.3 uA copy of iref: ~1 us to the NOR's threshold
+XMrd  hr   nb   vss  vss  sg13_hv_nmos w=0.5u l=8u ng=1     ; ~0.3 uA copy of iref: 1.5 us to the NOR's threshold, 2-2.5 us drawn
 XCh   hr   vss  cap_cmim w=12u l=12u                        ; ~0.21 pF
 XMr1  nh   hold vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1
 XMr2  nh   hr   vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1

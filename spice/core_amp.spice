@@ -41,9 +41,9 @@ XM10  d6   vcp  p8   vbuf sg13_hv_pmos w=24u  l=1u  ng=2   ; cascode
 XM11  r    o1   vss  vss  sg13_hv_nmos w=48u  l=1u  ng=8   ; 100 uA, gm 1 mS; W for 113 uA at r = 0.1 V
 
 *---- Miller compensation ------------------------------------------------------
-* Rz sets a left-half-plane zero near 7 MHz. Above it the loop gain flattens at about gm1*Rz, and
-* gm1 is highest cold, so a larger Rz buys phase at ss_hot with gain margin at ff_cold (18 dB left).
-XRZ   o1   cz   vss  rppd     w=1u    l=40u  b=0           ; 10.5 kOhm: 6.3 kOhm left 55.5 deg at ss, 1.62 V, 125 C, bcs
+* Rz sets a left-half-plane zero near 6 MHz. Above it the loop gain flattens at about gm1*Rz, and
+* gm1 is highest cold, so a larger Rz buys phase at ss_hot with gain margin at ff_cold (13.7 dB left).
+XRZ   o1   cz   vss  rppd     w=1u    l=48u  b=0           ; 12.6 kOhm: 6.3 kOhm left 55.5 deg at ss, 1.62 V, 125 C, bcs
 XCC   cz   r    cap_cmim      w=38.3u l=38.3u              ; 2.2 pF
 
 *---- hiz ----------------------------------------------------------------------

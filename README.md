@@ -31,7 +31,7 @@ precharged to Ix until the supplies are good and held through hiz.
                             │ average,OTA├─► itest (Iq/100 when test = 1)
                             └────────────┘
  iref ─► bias ─► 10 uA to each block; hold = hiz or not(vdd, vbuf and iref good), holdg = hold
-                 released ~1 us later (the buffers' gates last)
+                 released 2-2.5 us later (the buffers' gates last)
  csn sclk sdi rst_n (1.2 V) ─► pommel_reg (d_cosim, Icarus) ─► lvlshift x2 ─► hiz, test
 ```
 
@@ -103,12 +103,12 @@ Figures from `signoff run in CI on a clean clone at e728ca9, 2026-12-23`. Min an
 
 <!-- TABLE END -->
 
-The drive bench at the typical corner (`make sim`, which writes this plot; schematic blocks,
-extracted out_core):
+The drive bench at the typical corner (`make sim`, which writes this plot; every block extracted):
 
 ![drive bench, tt](doc/drive.png)
 
-The drawn core (`make doc/out_core.png`):
+Every analog block is drawn; the output core (`make doc/out_core.png`; the other blocks' pictures
+are in the datasheet, section 7):
 
 ![out_core](doc/out_core.png)
 
@@ -116,22 +116,22 @@ The drawn core (`make doc/out_core.png`):
 
 | command | what it does |
 |---|---|
-| `make test` | installs pytest, numpy and matplotlib from Debian's packages where missing, runs the short tests (pytest on `tests/`), builds the register's image and the drawn core, runs `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. CI runs `.ci/run`, which calls it. |
+| `make test` | installs pytest, numpy and matplotlib from Debian's packages where missing, runs the short tests (pytest on `tests/`), builds the register's image and every drawn block with its extraction, runs `signoff run` on each configuration in `signoff/` and prints its CPU time, then prints `signoff/pending`. CI runs `.ci/run`, which calls it and then `make sim`. |
 | `make sim` | the drive bench, the outer loop gain at three loads and Iq of 16 mismatch samples at the typical corner through `signoff sim`, and `doc/drive.png`, `doc/crossing.png`, `doc/loop.png` and `doc/iq.png` from them |
-| `make layout` | `build/gds/out_core.gds` from `layout/out_core.py`, printing each 40 mA strap's resistance and the area |
+| `make layout` | each block's GDS from its script in `layout/` (`build/gds/BLOCK.gds`, printing its area, and out_core's 40 mA strap resistances), then its extraction with parallel fingers merged (`build/extracted/BLOCK.merged.spice`) |
 | `make reg` | the register's two Icarus benches (`tools/regbench.py`): the frame bench against its reference model, and the reset test |
 | `make regflow` | the register through the stock OpenROAD flow to a routed block, timed at the slow and fast corners with a 5% derate (`tools/regflow.py`, run folder `build/regflow`) |
 | `make sweep` | the corner crossings (`signoff/sweep/crossings.toml`), recorded in `doc/sweep.md`; outside CI |
 | `make spread` | the open-loop quiescent spread and each block's share (`tools/spread.py`), in `doc/spread.md`; outside CI |
 | `make thd` | the model bench at the typical corner, then the model's THD against amplitude and frequency and its spectrum to the 40th harmonic (`model/record.py`), in `doc/thd.md` and `doc/thd.png`; outside CI |
 | `make record` | 5 ms of drive, node K's injection at every crossing (`tools/record.py`), in `doc/record.md`; outside CI |
-| `make nodeset` | the driver's node voltages at tt at -40, 0 and +40 mA (bench `nodes`), written as the benches' starting guesses (`tools/nodeset.py`); outside CI, rerun after a circuit change |
+| `make nodeset` | the driver's node voltages at -40, 0 and +40 mA at tt, ss_cold, ss_skew and ff_cold (bench `nodes`), written as the benches' starting guesses, a set for each supply pair (`tools/nodeset.py`); outside CI, rerun after a circuit or layout change |
 
 ## 4. Tools it needs
 
 - `signoff`, the machine's sign-off command: `signoff run signoff/pommel.toml` judges every row of
-  the specification and the project's rows, `signoff run signoff/out_core.toml` the drawn core's
-  DRC, LVS and on-resistance. The last line is the verdict, and only SIGNOFF PASS is signed off.
+  the specification and the project's rows, `signoff run signoff/BLOCK.toml` each drawn block's
+  DRC, LVS and its own row. The last line is the verdict, and only SIGNOFF PASS is signed off.
   SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, as it does here.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (its OSDI models), Icarus Verilog 13 with
   ngspice's d_cosim (`ivlng`) for the register, and KLayout with the kit's PCells for the layout.
@@ -150,13 +150,16 @@ The drawn core (`make doc/out_core.png`):
   parameters with their reasons; the top
   `pommel.spice` (with `pommel_open`, the same circuit with three loops brought out) and the
   register's hook-up `reg_cosim.spice`.
-- `layout/out_core.py`: the drawn output core (klayout.db with the kit's PCells).
+- `layout/`: one klayout.db script a block (`out_core.py`, `core_amp.py`, `buf_hi.py`,
+  `xsense.py`, `bias.py`, `lvlshift.py`) with the kit's PCells, and `draw.py`, the drawing
+  primitives they share.
 - `rtl/pommel_reg.sv`: the register (8-clock frames, applied on csn rising; reset to normal), and
   `rtl/pommel_reg.sdc`, its timing at a 10 MHz sclk.
 - `benches/`: plain ngspice decks, one a bench; `supplies.inc` is the common set-up. The register's
   Icarus benches are `reg_tb.sv` (with its reference model `reg_model.sv`) and `reg_reset_tb.sv`.
-- `signoff/`: `pommel.limits.toml` (the locked limits, copied unchanged), `pommel.toml`,
-  `out_core.toml`, `pending`; `sweep/` holds the configurations that run outside CI.
+- `signoff/`: `pommel.limits.toml` (the locked limits, copied unchanged), `pommel.toml`, one
+  configuration a drawn block, `pending`; `sweep/` holds the configurations that run outside CI
+  (the crossings, and the long records: record, nodes, iq_open, dcload, hizlong).
 - `model/`: the Python model (`pommel_model.py`), its THD measurement (`spectrum.py`), the command
   bench `model` (`bench.py`) with its block decks in `model/decks/`, and `record.py` for `make thd`.
 - `tools/`: `regbench.py` and `regflow.py` (the register's bench and flow commands),
@@ -169,13 +172,14 @@ The drawn core (`make doc/out_core.png`):
 - `doc/`: `datasheet.md`, `design_review.rst` (the review's findings and what covers them), `failures.md`, and the
   generated records and plots.
 
-Every deck starts the operating point from the driver's own node voltages at tt, at rest and at
-40 mA of either sign (`benches/nodeset_pommel.inc` and `benches/nodeset_open.inc`, generated by
-`make nodeset` with `tools/nodeset.py`). Where Newton still fails from there (at the cold corners
-and under load, where the guess is further off), the point comes from ngspice's transient fallback,
-run for 60 us (`optran`), because Newton's homotopies meet the bias block's supply-good release as
-a jump (doc/failures.md). Every sign-off simulation runs with `rshunt = 1e12` and `pivrel = 1e-2`
-as solver aids (signoff/pommel.toml says why).
+Every deck starts the operating point from the driver's own node voltages at rest and at 40 mA
+of either sign, a set for each supply pair (`benches/nodeset_pommel.inc` and
+`benches/nodeset_open.inc`, generated by `make nodeset` with `tools/nodeset.py`; ss_hot shares
+ss_cold's set, since a deck cannot see its temperature). Where Newton still fails from there, the
+point comes from ngspice's transient fallback, run for 60 us (`optran`), because Newton's
+homotopies meet the bias block's supply-good release as a jump (doc/failures.md). Every sign-off
+simulation runs with `rshunt = 1e12` and `pivrel = 1e-2` as solver aids (signoff/pommel.toml says
+why).
 
 CI (`.ci/run` on a clean clone) took 9 minutes 25 seconds on 8 cores, with
 64 CPU-minutes in all (user 3792 s, system 33 s, measured by `/usr/bin/time` round `.ci/run`, with

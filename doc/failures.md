@@ -503,7 +503,12 @@ from the schematic (transistor-level netlists of spice/, the kit's models), in t
 - Tries (schematic blocks, extracted out_core, -40 mA): Rz 4.7 kOhm 52.6 deg; 8.4 kOhm 59.3;
   10.5 kOhm 62.8; Cc 2.65 pF 62.9 deg but the crossing falls to 2.85 MHz; 2.65 pF with 8.4 kOhm
   66.8 deg at 2.90 MHz.
-- Fix: XRZ 24 to 40 um (10.5 kOhm), which keeps the crossing (3.48 MHz there). At -40 mA it gives
+- Fix: XRZ 24 to 40 um (10.5 kOhm), which keeps the crossing (3.48 MHz there). Later, with every
+  block drawn and 0.5 pF on buf_hi's gh, the crossing read 60.3 deg (make sweep), so XRZ went to
+  48 um (12.6 kOhm, drawn with five bends: with three, the longer row broke Cnt.b at the ring):
+  63.6 deg at ss_hot_bcs and 64.8 at ff_hot_low at -40 mA, 65.6 deg or more at the other crossings,
+  66.4 or more at the five corners, gain margin 13.7 dB at ff_cold, +40 mA. The figures that follow
+  are those of the 10.5 kOhm step. At -40 mA it gives
   84.0 deg at tt, 72.1 at ss_hot, 85.4 at ss_skew, 86.7 at ss_cold, 85.6 at ff_cold (8.5 MHz,
   gain margin 18 dB at 50 MHz), and at the crossings 95.6 (ss_cold_skew), 63.8 (ff_hot_low),
   83.8 (sf), 84.2 (fs); ss_hot_bcs and ff_hot_low at 0 and +40 mA 77.5-87.3 deg.
@@ -529,3 +534,32 @@ from the schematic (transistor-level netlists of spice/, the kit's models), in t
 - absent: the holdg delay's measure finds no fall of hold with a supply absent, and signoff
   then leaves every row of the bench unmeasured; start.sp measures it only when no supply is
   absent.
+
+## Every block extracted: three rows moved
+- What: the first whole-driver run with every block simulated from its extraction (signoff run
+  signoff/pommel.toml, before the fixes below) missed local_pm_hi (44.3 deg at ss_cold, +40 mA,
+  from 54.3 on the schematic blocks) and stress_all_headroom (3.6025 V at ff_cold, met before by
+  10 uV), and took 124 CPU-minutes, 105 of its 251 runs through the transient fallback.
+- Cause: buf_hi's drawn mirrors and output strip carry about 100 fF of wiring on each of da, db
+  and pd, which lowers the poles that the local loop through mhi sees. In core_amp the hold line's
+  track ran beside g2 (27 fF), so g2's fall at the load reversal pulled hold 2.5 mV under vss; in
+  xsense the test track ran beside pdn and in buf_hi the hiz track beside gh. The nodesets came
+  from tt alone, and at the cold corners and under load Newton failed from them.
+- Fix: 0.5 pF of cmim on gh in buf_hi (drawn): local_pm_hi 49.5 deg worst, and the outer loop
+  69.4 deg worst (1 pF gave 52.7 and 53.2 local but 61.6 outer at ff_cold, +40 mA). The logic lines
+  of core_amp, xsense and buf_hi keep to the end of their channels (draw.track_order), and holdg's
+  pull-down in bias is 12 um: stress_all_headroom 3.59991 V at ff_cold. The nodesets hold a set
+  for each supply pair (tt, ss_cold shared with ss_hot, ss_skew, ff_cold), chosen by an .if on the
+  deck's supplies: 14 fallbacks of 251 and 85 CPU-minutes in the next whole run.
+- Still open: the stretch row iq_mismatch_tight reads 0.66 mA at ff_cold (3 sigma of 16 samples;
+  0.59 mA before the blocks were extracted). The mismatch draws fall on other devices once the
+  netlists are extractions, so the same 16 seeds give other samples; no circuit change was made
+  for it, and a stretch row gates nothing.
+
+## make spread: the power-up stops at the supply-good release (mended)
+- What: iq_open's power-up from 0 V still stopped at random at the supply-good release on this
+  revision (4 of 16 samples at ff_cold, "trouble with node vdd").
+- Cause: not found in the circuit; the stop moves with the sample and the step.
+- Fix: with the nodesets a set for each supply pair, Newton finds iq_open's operating point with
+  node K held, so the bench starts from it and reads Iq over 5-10 us; make spread then ran every
+  sample at five corners with no rerun (doc/spread.md).
