@@ -63,6 +63,9 @@ def source(name, netlist):
         return "routed register (OpenROAD)"
     if netlist == "layout":
         return "extracted layout"
+    if netlist == "configured":
+        # the models configuration simulates each block as its [[cell]] says: every one drawn
+        return "extracted layout, every block"
     return "schematic"
 
 
