@@ -46,7 +46,7 @@ def main(argv):
     bottom.set_ylabel("out (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(True)
-    fig.suptitle("pommel-drive: drive bench, 100 kHz, +-42.4 mA asked, tt (schematic blocks, extracted out_core)", fontsize=9)
+    fig.suptitle("pommel-drive: drive bench, 100 kHz, +-42.4 mA asked, tt (every block extracted)", fontsize=9)
     fig.tight_layout()
     fig.savefig(argv[1], dpi=80)
 
@@ -66,7 +66,7 @@ def main(argv):
     bottom.set_xlabel(f"time from the coil current's zero crossing at {t0:.2f} us (us)")
     bottom.legend(loc="upper right", fontsize=8)
     bottom.grid(True, which="both")
-    fig.suptitle("pommel-drive: crossing of the drive bench, tt (schematic blocks, extracted out_core)", fontsize=9)
+    fig.suptitle("pommel-drive: crossing of the drive bench, tt (every block extracted)", fontsize=9)
     fig.tight_layout()
     fig.savefig(argv[2], dpi=80)
     return 0

@@ -51,7 +51,7 @@ def main(argv):
     axis.set_xlabel("totem-pole quiescent current (mA); limits solid, tight window dotted")
     axis.grid(True, axis="x")
     fig.suptitle("pommel-drive: quiescent current under mismatch, 16 fixed seeds, tt "
-                 "(schematic blocks, extracted out_core)", fontsize=9)
+                 "(every block extracted)", fontsize=9)
     fig.tight_layout()
     fig.savefig(argv[0], dpi=80)
     return 0

@@ -51,7 +51,7 @@ def main(argv):
     bottom.set_xlabel("frequency (Hz)")
     bottom.grid(True, which="both")
     fig.suptitle("pommel-drive: outer loop gain, unity-gain follower into the coil, tt "
-                 "(schematic blocks, extracted out_core)", fontsize=9)
+                 "(every block extracted)", fontsize=9)
     fig.tight_layout()
     fig.savefig(argv[0], dpi=80)
     return 0
