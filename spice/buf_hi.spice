@@ -21,7 +21,7 @@ XRsum gh   sm   vss rhigh w=1u l=14.7u b=0                  ; 14.7 sq x 1360 Ohm
 XMsn  sm   hizb rep  vss  sg13_hv_nmos w=10u l=0.45u ng=2     ; summer switch, on but in hiz (~1 kOhm)
 XMsp  sm   hiz  rep  vbuf sg13_hv_pmos w=20u l=0.4u ng=4     ; its PMOS half, for gates above vbuf - 1 V
 XRxk  xk   gh   vss rppd w=1u l=4u b=0                      ; ~1 kOhm: keeps xsense's drain capacitance off K
-XCgh  gh   vss  cap_cmim w=18u l=18u                        ; ~0.5 pF on mhi's gate: drawn, the local loop kept 44 deg at ss_cold, +40 mA; 1 pF cost the outer loop 8 deg
+XCgh  gh   vss  cap_cmim w=18u l=18u                        ; ~0.5 pF on mhi's gate: without it the drawn local loop kept 44 deg at ss_cold, +40 mA; 1 pF cost the outer loop 8 deg
 * hiz: the summer opens and gh discharges through a resistor, so the gate ramps down over
 * microseconds and the coil current decays through the power device (design review R3)
 XMhd  hz1  hiz  vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1    ; switch for the ramp resistor, small: it carries a few uA
