@@ -14,7 +14,7 @@
 .param vdd=1.8 vbuf=3.3 vddl=1.2
 .include ../spice/pommel.spice
 .include regidle.inc
-.include nodeset.inc
+.include nodeset_open.inc
 .param vout0={vdd/2}
 
 *---- supplies -----------------------------------------------------------------
@@ -36,7 +36,8 @@ Emid   vmid  0 sdd 0 0.5
 *---- driver and coil ----------------------------------------------------------
 Vin    sin   0 dc {vdd/2} sin({vdd/2} 0.5 100k)
 Rin    sin   inp 1k
-Xdut   inp out out itest iref csn sclk sdi rst_n vdd vbuf vddl 0 pvdd pvss pommel
+Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xk xk hiz_l test_l pommel_open
+.include ../spice/reg_cosim.spice
 Vitst  itest 0 0.9
 Lcoil  out   coil 10u
 Rcoil  coil  vmid 10
@@ -45,7 +46,7 @@ Vmark  mark  0 pwl(0 0 {t_cut} 0 {t_cut+1n} 1)
 Rmark  mark  0 1meg
 .option method=gear reltol=1e-4
 .control
-save v(mark) v(out) v(vdd) i(lcoil) i(vapd) i(vaps) v(xdut.xo.gh) v(xdut.oi) v(xdut.xo.xoc.gl)
+save v(mark) v(out) v(vdd) i(lcoil) i(vapd) i(vaps) v(xdut.gh) v(oi) v(xdut.xoc.gl)
 tran 10n 45u 0 20n
 meas tran tc when v(mark)=0.5
 
@@ -65,8 +66,8 @@ let ihi = i(vapd)*1000
 let ilo = i(vaps)*1000
 let ismall = (ihi + ilo - abs(ihi - ilo))/2
 meas tran ipk_small_ma max ismall from=tc to=45u
-let vgshi = abs(v(xdut.xo.gh) - v(xdut.oi))
-let vgslo = abs(v(xdut.xo.xoc.gl))
+let vgshi = abs(v(xdut.gh) - v(oi))
+let vgslo = abs(v(xdut.xoc.gl))
 meas tran vgs_hi_max_v max vgshi from=tc to=45u
 meas tran vgs_lo_max_v max vgslo from=tc to=45u
 print icoil_cut_ma over_v under_v ipk_small_ma

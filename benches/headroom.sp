@@ -7,17 +7,18 @@
 .include ../spice/pommel.spice
 .include supplies.inc
 .include regidle.inc
-.include nodeset.inc
+.include nodeset_open.inc
 .param vout0={vdd-0.1}
 Vin    sin   0 pwl(0 {vdd-0.1} 19.95u {vdd-0.1} 20u 0.1)
 Rin    sin   inp 1k
-Xdut   inp out out itest iref csn sclk sdi rst_n vdd vbuf vddl 0 pvdd pvss pommel
+Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xk xk hiz_l test_l pommel_open
+.include ../spice/reg_cosim.spice
 Vitst  itest 0 0.9
 Vaload out   ld 0
 Iload  ld    0 pwl(0 0 2u 40m 19.95u 40m 20u -40m)
 .option method=gear reltol=1e-4
 .control
-save v(out) v(vdd) i(vaload) v(xdut.xo.gh) v(xdut.oi) v(xdut.xo.xoc.gl)
+save v(out) v(vdd) i(vaload) v(xdut.gh) v(oi) v(xdut.xoc.gl)
 save all
 tran 10n 40u 0 20n
 * every node, for the terminal voltages of every hv device (tools/stress.py)
@@ -29,10 +30,10 @@ meas tran src_drop_mv avg dsrc from=15u to=19.9u
 meas tran src_load_ma avg iload from=15u to=19.9u
 meas tran snk_drop_mv avg dsnk from=35u to=39.9u
 meas tran snk_load_ma avg iload from=35u to=39.9u
-meas tran gh_max_v max v(xdut.xo.gh) from=15u to=19.9u
-let vgshi = v(xdut.xo.gh) - v(xdut.oi)
+meas tran gh_max_v max v(xdut.gh) from=15u to=19.9u
+let vgshi = v(xdut.gh) - v(oi)
 meas tran vgs_hi_max_v max vgshi
-meas tran vgs_lo_max_v max v(xdut.xo.xoc.gl)
+meas tran vgs_lo_max_v max v(xdut.xoc.gl)
 let load_ma = (src_load_ma - snk_load_ma)/2
 print load_ma
 .endc

@@ -9,17 +9,18 @@
 .include ../spice/pommel.spice
 .include supplies.inc
 .include frames_hiz.inc
-.include nodeset.inc
+.include nodeset_open.inc
 .param vout0={vdd/2}
 Vin    sin   0 dc {vdd/2} sin({vdd/2} 0.5 100k)
 Rin    sin   inp 1k
-Xdut   inp out out itest iref csn sclk sdi rst_n vdd vbuf vddl 0 pvdd pvss pommel
+Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xk xk hiz_l test_l pommel_open
+.include ../spice/reg_cosim.spice
 Vitst  itest 0 0.9
 Lcoil  out   coil 10u
 Rcoil  coil  far 10
 Vfar   far   0 pwl(0 {vdd/2} 32u {vdd/2} 33u 0 37u 0 38u {vdd} 42u {vdd} 43u {vdd/2})
 .control
-save v(out) v(vdd) i(lcoil) i(vapd) i(vaps) v(xdut.xo.gh) v(xdut.oi) v(xdut.xo.xoc.gl)
+save v(out) v(vdd) i(lcoil) i(vapd) i(vaps) v(xdut.gh) v(oi) v(xdut.xoc.gl)
 save all
 tran 10n 80u 0 20n
 * every node, for the terminal voltages of every hv device (tools/stress.py)
@@ -36,12 +37,12 @@ let ihi = i(vapd)*1000
 let ilo = i(vaps)*1000
 let ismall = (ihi + ilo - abs(ihi - ilo))/2
 meas tran exit_ipk_small_ma max ismall from=48u to=60u
-let vgshi = v(xdut.xo.gh) - v(xdut.oi)
+let vgshi = v(xdut.gh) - v(oi)
 meas tran vgs_hi_max_v max vgshi
-meas tran vgs_lo_max_v max v(xdut.xo.xoc.gl)
+meas tran vgs_lo_max_v max v(xdut.xoc.gl)
 * holdg's fall after hold's at the hiz exit: the gates are released last (design review H3)
-let hmid = v(xdut.xo.hold) - v(vbuf)/2
-let gmid = v(xdut.xo.holdg) - v(vbuf)/2
+let hmid = v(xdut.hold) - v(vbuf)/2
+let gmid = v(xdut.holdg) - v(vbuf)/2
 meas tran t_hold when hmid=0 fall=last from=45u to=60u
 meas tran t_holdg when gmid=0 fall=last from=45u to=60u
 let holdg_delay_us = (t_holdg - t_hold)*1e6

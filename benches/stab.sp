@@ -6,11 +6,12 @@
 .include ../spice/pommel.spice
 .include supplies.inc
 .include regidle.inc
-.include nodeset.inc
+.include nodeset_open.inc
 .param vout0={vdd/2 + iout_ma*0.01}
 Vin    sin   0 {vdd/2 + iout_ma*0.01}
 Rin    sin   inp 1k
-Xdut   inp inn out itest iref csn sclk sdi rst_n vdd vbuf vddl 0 pvdd pvss pommel
+Xdut   inp inn out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xk xk hiz_l test_l pommel_open
+.include ../spice/reg_cosim.spice
 Vitst  itest 0 0.9
 Lcoil  out   coil 10u
 Rcoil  coil  vmid 10

@@ -26,7 +26,8 @@
 Ein    sin0  0 sdd 0 0.5
 Voff   sin   sin0 pwl(0 0.2 80u 0.2 80.05u -0.2)
 Rin    sin   inp 1k
-Xdut   inp out out itest iref csn sclk sdi rst_n vdd vbuf vddl 0 pvdd pvss pommel
+Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xk xk hiz_l test_l pommel_open
+.include ../spice/reg_cosim.spice
 Vitst  itest 0 0.9
 Vacoil out   cin 0
 Lcoil  cin   coil 10u
@@ -37,7 +38,7 @@ Rmark  mark  0 1meg
 * the absent supply's number, for the control block
 Vmiss  missv 0 {miss}
 .control
-save v(mark) v(missv) i(vacoil) i(vapd) i(vaps) v(xdut.xo.gh) v(xdut.oi) v(xdut.xo.xoc.gl)
+save v(mark) v(missv) i(vacoil) i(vapd) i(vaps) v(xdut.gh) v(oi) v(xdut.xoc.gl)
 save all
 tran 20n 190u 0 50n
 * every node, for the terminal voltages of every hv device (tools/stress.py)
@@ -60,14 +61,14 @@ meas tran ipk_down max ismall from=135u to=190u
 let ipk_small_ma = (ipk_up + ipk_down + abs(ipk_up - ipk_down))/2
 let early = abs(icoil)*(1 - v(mark))
 meas tran glitch_ma max early
-let vgshi = v(xdut.xo.gh) - v(xdut.oi)
+let vgshi = v(xdut.gh) - v(oi)
 meas tran vgs_hi_max_v max vgshi
-meas tran vgs_lo_max_v max v(xdut.xo.xoc.gl)
+meas tran vgs_lo_max_v max v(xdut.xoc.gl)
 print settle_us ipk_small_ma
 * holdg's fall after hold's at power-up: the gates are released last (design review H3).
 * With a supply absent hold never falls, so there is nothing to measure.
-let hmid = v(xdut.xo.hold) - v(vbuf)/2
-let gmid = v(xdut.xo.holdg) - v(vbuf)/2
+let hmid = v(xdut.hold) - v(vbuf)/2
+let gmid = v(xdut.holdg) - v(vbuf)/2
 let missing = v(missv)[0]
 if missing < 0.5
   meas tran t_hold when hmid=0 fall=last from=0 to=75u

@@ -209,14 +209,20 @@ for none, and what covers it.
      - faults ``buf_hi_replica_wide`` (row ``model_iq``) and
        ``test_mirror_ratio`` (row ``test_pin``), every block drawn
    * - H2
-     - Extraction renames inner nodes: nodesets and device probes stop
+     - Extraction renames inner nodes: nodesets and device probes stop; LVS
+       of the drawn macro against ``pommel_open`` fails by construction
      - major
      - K's injection read by a deck ammeter between xks and xkb; nodesets give
        expressions only to nets that every netlist names so, a number to the
-       rest (passed over where missing)
+       rest (passed over where missing); the connectivity cell
+       ``pommel_macro`` (loops joined inside, one net a pin, no ideal
+       elements), with the straps and buses as deck resistors in series with
+       its pins; the benches keep ``pommel_open``
      - drive, shoot and record print K with every block drawn;
-       ``tests/test_nodeset.py``; the macro's connectivity cell is not built
-       yet
+       ``tests/test_nodeset.py``; ``signoff/pommel_open.toml``: DRC and LVS of
+       the macro clean, row ``macro_drive`` met on its flat extraction at tt,
+       ss_hot and ff_cold, and the route fault ``macro_gh_rep_swapped``
+       (buf_hi's gh and rep drops on each other's line) caught by LVS
    * - H3
      - bias's node hd served the vdd detector and the gate-release delay: holdg
        fell 38 ns after hold, and hold fed the vdd detector

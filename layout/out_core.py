@@ -1,6 +1,7 @@
 #-------------------------------------------------------------------------------
 # out_core.py  drawn output core of pommel-drive
 #-------------------------------------------------------------------------------
+import math
 import os
 import sys
 
@@ -82,6 +83,7 @@ Y_ISO_TOP = A_HI + WF_HI + IN_Y_HIGH + NW
 Y_PVDD = (Y_ISO_TOP + 2.2, Y_ISO_TOP + 6.2)
 
 straps = {"pvdd": [], "out_hi": [], "out_lo": [], "pvss": []}
+column_cuts = {"pvdd": [], "out_hi": [], "out_lo": [], "pvss": []}   # (via1, via2) a column
 
 #---- upper array: mhi and mhir in isolated p-wells ------------------------------
 # Order M R M R M R M: the replica islands sit symmetric about the centre of mhi.
@@ -119,8 +121,10 @@ for kind, cols, gates in islands:
         n1, n2 = tab(colx[k], *(low if net in ("out", "r") else high))
         if net == "pvdd":
             straps["pvdd"].append(column_ohm(WF_HI, CONT_PER_COLUMN[WF_HI], n1, n2))
+            column_cuts["pvdd"].append((n1, n2))
         elif net == "out" and 0 < k < len(cols) - 1:
             straps["out_hi"].append(column_ohm(WF_HI, CONT_PER_COLUMN[WF_HI], n1, n2))
+            column_cuts["out_hi"].append((n1, n2))
     xa, xb = colx[0] - 0.3, colx[-1] + 0.3
     gb = bar_y(A_HI, WF_HI, True)
     if kind == "mhi":
@@ -191,8 +195,10 @@ for k, net in enumerate(lo_cols):
     n1, n2 = tab(colx[k], *(low if net == "pvss" else high))
     if net == "pvss" and k > 1:
         straps["pvss"].append(column_ohm(WF_LO, CONT_PER_COLUMN[WF_LO], n1, n2))
+        column_cuts["pvss"].append((n1, n2))
     elif net == "out":
         straps["out_lo"].append(column_ohm(WF_LO, CONT_PER_COLUMN[WF_LO], n1, n2))
+        column_cuts["out_lo"].append((n1, n2))
     elif net in ("isns", "repl"):
         # own Metal3 pad and a via3 onto its Metal4 line
         rect("Metal3", colx[k] - 0.25, high[0], colx[k] + 0.25, high[1])
@@ -418,5 +424,19 @@ for name, ohm in paths:
     print(f"strap  {name:32s} {ohm * 1000:6.1f} mOhm")
 print(f"strap  {'sourcing path in all':32s} {(paths[0][1] + paths[1][1]) * 1000:6.1f} mOhm")
 print(f"strap  {'sinking path in all':32s} {(paths[2][1] + paths[3][1]) * 1000:6.1f} mOhm")
+
+#---- the straps against the kit's DC current density ------------------------------------
+# mA per um of Metal1 and Metal3 width and mA a via cut (technology LEF of the kit), at the
+# 40 mA peak and at a device's 40/pi mA average over a sine. The pin strips are the level
+# above's to carry (the macro's TopMetal1 buses).
+J_M1, J_M3, J_CUT, I_PEAK = 1.0, 2.0, 0.4, 40.0
+for key, name in (("pvdd", "pvdd"), ("out_hi", "out, mhi"), ("out_lo", "out, mlo"), ("pvss", "pvss")):
+    n = len(column_cuts[key])
+    via1 = min(c[0] for c in column_cuts[key]) * J_CUT
+    via2 = min(c[1] for c in column_cuts[key]) * J_CUT
+    teeth = sum(w for w, _ in straps[key + "_teeth"])
+    print(f"strap  dc {name:9s} {n:3d} columns, {I_PEAK / n:4.2f} mA each at 40 mA, {I_PEAK / math.pi / n:4.2f} "
+          f"mA at 40/pi; a column takes Metal1 {0.29 * J_M1:4.2f}, via1 {via1:3.1f}, via2 {via2:3.1f} mA; "
+          f"teeth {teeth:5.1f} um of Metal3, {teeth * J_M3:4.0f} mA")
 
 finish("build/gds/out_core.gds", "OUT_CORE_GDS")

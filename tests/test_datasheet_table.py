@@ -60,6 +60,8 @@ def test_markers_needed():
 
 def test_source_names_the_netlist():
     assert datasheet_table.source("iq", "layout") == "extracted layout"
+    assert datasheet_table.source("macro_drive", "layout") == "flat extraction of the drawn macro"
+    assert datasheet_table.source("macro_drive", "schematic") == "schematic"
     assert datasheet_table.source("iq", "schematic") == "schematic"
     assert datasheet_table.source("iq", "configured") == "extracted layout, every block"
     assert datasheet_table.source("model_iq", "layout").startswith("model")

@@ -61,6 +61,8 @@ def source(name, netlist):
         return "RTL in Icarus"
     if name.startswith("register_"):
         return "routed register (OpenROAD)"
+    if name.startswith("macro_") and netlist == "layout":
+        return "flat extraction of the drawn macro"
     if netlist == "layout":
         return "extracted layout"
     if netlist == "configured":

@@ -7,9 +7,11 @@
 into two nodeset files. Guesses from tt alone left Newton short at the cold
 corners, where every run then took the transient fallback, so each file holds
 a set for each corner, chosen by the deck's supplies in an .if block (a deck
-cannot see its temperature, so ss_hot shares ss_cold's set). POMMEL_INC is for decks that instance the top pommel as xdut (every node
-below xdut), OPEN_INC for decks that instance pommel_open as xdut (the nodes
-below xdut.xo, renamed xdut.*, and the top's oi as the deck's oi).
+cannot see its temperature, so ss_hot shares ss_cold's set). The nodes bench
+instances pommel_open as xdut with its loops tied to the deck's oi and xk.
+OPEN_INC is for decks that do the same (every node below xdut, and oi), and
+MACRO_INC for decks that instance pommel_macro as xdut, whose flat extraction
+renames every node inside a block.
 
 Each node takes the parabola through its three values in u = (vout0 - vdd/2)/0.4 V,
 the load in units of 40 mA that a deck sets through its output level vout0
@@ -24,7 +26,14 @@ moves. A block's subcircuit inside a drawn block is named xblo.NAME in the
 schematic and xblo_NAME in the extraction; each such node is also written under
 the other name, as a number.
 
-Usage: python3 tools/nodeset.py RUNS_DIR POMMEL_INC OPEN_INC COMMAND
+MACRO_INC writes the macro's own nets (those of pommel_macro in
+spice/pommel.spice, node K among them) as parabolas, and every named net inside
+a block as a number at rest, under the schematic's name (xdut.xoc.xblo.db) and
+the flat extraction's (xdut.xoc_xblo_db). It leaves out pommel_open's nets that
+the macro lacks (the straps' inner ends), the nets named by their coordinates
+and the kit devices' inner nodes, which neither netlist names alike.
+
+Usage: python3 tools/nodeset.py RUNS_DIR MACRO_INC OPEN_INC COMMAND
 RUNS_DIR holds the nodes bench's run folders, CORNER_load_LOAD/nodes.raw, as
 signoff sim writes them; each corner of GROUPS needs the loads -1, 0 and 1.
 """
@@ -34,10 +43,13 @@ import re
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
 TOP = "xdut."
-OPEN = "xdut.xo."
-# the top's nets that decks of pommel_open bring out under their own names
-OPEN_PORTS = {"xdut.oi": "oi"}
+# the nodes deck's nets that the other decks name: alike in those of pommel_open,
+# inside the instance in those of pommel_macro (node K)
+OPEN_PORTS = {"oi": "oi"}
+MACRO_PORTS = {"xk": "xdut.xk"}
+MACRO = re.compile(r"^\.subckt\s+pommel_macro\s+(?P<ports>[^\n]*)\n(?P<body>.*?)^\.ends", re.M | re.S | re.I)
 # subcircuits inside drawn blocks: the extraction's prefix and the schematic's, longest first
 NESTED = ((".xoc.xblo_xota_", ".xoc.xblo.xota."), (".xoc.xblo_", ".xoc.xblo."), (".xhi.xota_", ".xhi.xota."))
 # the extraction's names for nets that have none in the schematic
@@ -83,7 +95,7 @@ def parse(text):
 
 def combine(sink, rest, source):
     """(node, value at -1, 0, +1) for the driver's nodes that all three points have."""
-    names = [n for n in rest if n.startswith(TOP)]
+    names = [n for n in rest if n.startswith(TOP) or n in OPEN_PORTS or n in MACRO_PORTS]
     missing = [n for n in names if n not in sink or n not in source]
     if missing:
         raise ValueError(f"{len(missing)} nodes missing at a load, first {missing[0]}")
@@ -112,20 +124,19 @@ def other_name(name):
 
 def steady(name):
     """True for a node that every netlist of the driver has under this name."""
-    below = name[len(OPEN):] if name.startswith(OPEN) else name[len(TOP):]
-    leaf, _, net = below.partition(".")
+    if not name.startswith(TOP):
+        return True
+    leaf, _, net = name[len(TOP):].partition(".")
     return "." not in net and not net.startswith(PLACED) and not any(s in name for _, s in NESTED)
 
 
-def lines_for(rows, prefix_from, prefix_to):
+def open_lines(rows):
+    """The nodesets of a deck of pommel_open: every node under its own name."""
     lines = []
     for name, vm, v0, vp in rows:
-        if name.startswith(prefix_from):
-            mapped = prefix_to + name[len(prefix_from):]
-        elif prefix_from == OPEN and name in OPEN_PORTS:
-            mapped = OPEN_PORTS[name]
-        else:
+        if not name.startswith(TOP) and name not in OPEN_PORTS:
             continue
+        mapped = OPEN_PORTS.get(name, name)
         lines.append(f".nodeset v({mapped})={guess(vm, v0, vp) if steady(name) else f'{v0:.12g}'}")
         other = other_name(mapped)
         if other:
@@ -133,7 +144,45 @@ def lines_for(rows, prefix_from, prefix_to):
     return lines
 
 
-def render(sets, command, prefix_from, prefix_to):
+def macro_parts(text):
+    """(own nets, block instances) of pommel_macro in a netlist, lower case."""
+    found = MACRO.search(text)
+    if not found:
+        raise ValueError("no pommel_macro in the netlist")
+    ports = set(found["ports"].lower().split())
+    nets, blocks = set(), set()
+    for line in found["body"].lower().splitlines():
+        words = line.split(";")[0].split()
+        if words and not words[0].startswith("*"):
+            blocks.add(words[0])
+            nets.update(words[1:-1])
+    return nets - ports, blocks
+
+
+def macro_lines(rows, nets, blocks):
+    """The nodesets of a deck of pommel_macro, for its schematic and its flat extraction."""
+    lines = []
+    for name, vm, v0, vp in rows:
+        if name in MACRO_PORTS:
+            lines.append(f".nodeset v({MACRO_PORTS[name]})={guess(vm, v0, vp)}")
+            continue
+        if not name.startswith(TOP):
+            continue
+        leaf, _, net = name[len(TOP):].partition(".")
+        if not net:
+            if leaf in nets:
+                lines.append(f".nodeset v({name})={guess(vm, v0, vp)}")
+            continue
+        extracted = other_name(name) if any(s in name for _, s in NESTED) else name
+        net = extracted[len(TOP) + len(leaf) + 1:]
+        if leaf not in blocks or "." in net or net.startswith(PLACED):
+            continue
+        lines.append(f".nodeset v({other_name(extracted) or extracted})={v0:.12g}")
+        lines.append(f".nodeset v({TOP}{leaf}_{net})={v0:.12g}")
+    return lines
+
+
+def render(sets, command, lines_for):
     """sets: {corner: rows} for every corner of GROUPS."""
     lines = [
         f"* Generated by tools/nodeset.py from the nodes bench ({command});",
@@ -148,7 +197,7 @@ def render(sets, command, prefix_from, prefix_to):
         else:
             lines.append(f"{'.if' if k == 0 else '.elseif'} {condition}")
         lines.append(f"* {corner}")
-        lines += lines_for(sets[corner], prefix_from, prefix_to)
+        lines += lines_for(sets[corner])
     lines.append(".endif")
     return "\n".join(lines) + "\n"
 
@@ -167,8 +216,9 @@ def runs(folder):
 def main(argv):
     if len(argv) != 5:
         sys.exit(__doc__)
-    folder, pommel_inc, open_inc, command = argv[1:]
+    folder, macro_inc, open_inc, command = argv[1:]
     try:
+        nets, blocks = macro_parts((ROOT / "spice" / "pommel.spice").read_text())
         found = runs(folder)
         sets = {}
         for corner, _ in GROUPS:
@@ -178,8 +228,8 @@ def main(argv):
             sets[corner] = combine(*(parse(have[load].read_text()) for load in LOADS))
     except (OSError, ValueError) as err:
         sys.exit(f"nodeset: {err}")
-    Path(pommel_inc).write_text(render(sets, command, TOP, TOP))
-    Path(open_inc).write_text(render(sets, command, OPEN, TOP))
+    Path(macro_inc).write_text(render(sets, command, lambda rows: macro_lines(rows, nets, blocks)))
+    Path(open_inc).write_text(render(sets, command, open_lines))
 
 
 if __name__ == "__main__":

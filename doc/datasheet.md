@@ -101,7 +101,7 @@ typical at tt and worst over the five corners.
 | THD of the coil current | 100 kHz, 40 mA peak | 0.100 | 0.211 (ss_skew) | % | transistors (model 0.109 and 0.228) |
 | Shoot-through, smaller device peak | +-40 mA square wave, 20 kHz | 0.54 | 0.95 (ss_cold) | mA | extracted layout |
 | Output noise, 1 kHz to 1 MHz | at rest | 35.8 | 50.5 (ss_skew) | uV rms | model, estimate from .noise |
-| Area of the drawn blocks | sum, not yet placed as one macro | 0.0806 | | mm2 | layout |
+| Area of the macro | 499.9 x 198.8 um, every block placed and routed | 0.0994 | | mm2 | layout |
 
 ### 4.2 Every row of the sign-off
 
@@ -285,7 +285,7 @@ palindromic strip of 80 fingers, the mirror sets of both buffers and of bias on 
 xsense's sense copies on one strip on their common source), matched resistors are interleaved,
 and core_amp, xsense and bias sit inside their own substrate guard rings. mhi, mhir and xsense's
 cascode sit in the kit's isolated p-well. The areas below are the bounding boxes that the scripts
-print (`make gds` on this revision); the blocks are not yet placed into one macro.
+print (`make gds` on this revision); section 7.1 places the blocks into one macro.
 
 | Block | Size (um) | Area (mm2) |
 |---|---|---|
@@ -299,7 +299,7 @@ print (`make gds` on this revision); the blocks are not yet placed into one macr
 
 The strap resistance of each 40 mA path in out_core, printed by its script with the kit's
 worst-case sheet and via values, is carried by the top cell (spice/pommel.spice) in series with
-the pins, because the extraction is of capacitance only.
+the pins, with the macro's bus (section 7.1), because the extraction is of capacitance only.
 
 | Path | Resistance |
 |---|---|
@@ -313,6 +313,7 @@ row on the block alone, simulated from its extraction at tt, ss_hot and ff_cold.
 
 | Block | Row | Limit |
 |---|---|---|
+| pommel_macro (section 7.1) | smaller coil-current peak at 100 kHz on the macro's flat extraction | at least 40 mA |
 | out_core | mlo's on-resistance at 40 mA | at most 6.5 Ohm |
 | core_amp | unity-gain frequency into the buffers' input load | at least 3 MHz |
 | buf_hi | gain (gh - rep)/(r - out) at rest | 1.8 to 3.2 |
@@ -335,6 +336,89 @@ parallel fingers merged (tools/merge_fingers.py).
 
 ![lvlshift layout](lvlshift.png)
 
+### 7.1 The assembled macro
+
+The six blocks are placed and routed by hand as one macro, `pommel_macro` (layout/pommel_open.py,
+which reads each block's GDS as the block's own script writes it). out_core lies along the bottom
+edge with its power array on the left. Above the power array, buf_hi, xsense and the level
+shifter for test are stacked against a 10 um channel that they share with core_amp's ports; bias
+and the level shifter for hiz sit on the right behind a 5 um channel. core_amp, xsense and bias
+keep their own guard rings, and none of them lies next to the power array: buf_hi (47.5 um) lies
+between it and xsense, and core_amp and bias sit above buf_lo. Every port of a block is carried on
+its own Metal2 track into a channel; signals run on Metal5 in the channels and on Metal4 across
+core_amp, and the supplies on Metal3 in the wide channel. The macro is LVS-clean against
+`pommel_macro` in spice/pommel.spice, the six blocks with the loops joined inside and one net a
+pin, and the drive bench meets its row on the macro's flat extraction (section 8).
+
+The macro measures 499.9 x 198.8 um, 0.0994 mm2 against the budget of 0.10 mm2, with an aspect
+ratio of 2.5. The blocks take 0.0806 mm2 of it.
+
+![pommel_macro layout](pommel_open.png)
+
+The pins of `pommel_macro` are listed below. The 40 mA pins are TopMetal1 on the left edge,
+beside out_core; the register's two inputs and the bias reference are Metal4 on the right edge.
+
+| Pin | Edge | Layer | Rail | Direction | Current | Carries |
+|---|---|---|---|---|---|---|
+| out | left | TopMetal1 | vdd | out | +-40 mA | the totem pole's midpoint, to the coil |
+| pvdd | left | TopMetal1 | vdd | in | 40 mA peak | mhi's drains |
+| pvss | left | TopMetal1 | vss | return | 40 mA peak | mlo's sources |
+| vdd | left | Metal2 | vdd | in | with vbuf, 1.06 mA at rest | the isolated wells' walls, buf_lo's collector ring, the supply-good sense |
+| iref | right | Metal4 | vbuf | in | 10 uA | the bias reference, sunk from a source on vbuf |
+| hiz_l | right | Metal4 | vddl | in | gate | hiz from the register's output cell |
+| test_l | right | Metal4 | vddl | in | gate | test from the register's output cell |
+| inp | top | Metal5 | vdd | in | gate | non-inverting input |
+| inn | top | Metal5 | vdd | in | gate | inverting input, tied to out at the coil for the follower |
+| itest | top | Metal5 | vdd | out | Iq/100 | the test current when test = 1 |
+| vddl | top | Metal5 | vddl | in | gate leakage | the level shifters' input inverters |
+| vbuf | top | Metal3 | vbuf | in | with vdd, 1.06 mA at rest | every block's buffer and core rail |
+| vss | top | Metal3 | vss | return | vdd's and vbuf's | ground of every block and the substrate |
+
+The integrator adds outside the macro:
+
+- the register, pommel_reg (rtl/pommel_reg.sv) on vddl, whose hiz and test outputs drive hiz_l
+  and test_l (`pommel` in spice/pommel.spice is the macro with the register);
+- decoupling at vdd and pvdd, vbuf and vddl (the benches use 100 nF behind 0.5 Ohm on each);
+- the bias reference, 10 uA into iref from a source on vbuf;
+- the coil's mid-rail at vdd/2, which sinks and sources the coil's 40 mA;
+- pvdd tied to vdd and pvss to vss at the pads, so that the 40 mA paths stay off vss.
+
+Each 40 mA path leaves out_core on its Metal3 strip (4 um), which alone would carry 8 mA at the
+kit's DC current density, so a TopMetal1 bus lies on each strip, met by via stacks of 2 um every
+6 um along it, and runs on to its pin. The script prints each bus against the kit's DC figures
+(the technology LEF's DCCURRENTDENSITY, read as mA per um of width and mA a cut; the file states
+no temperature) and its resistance from the pin to the strip's far end, which bounds the path.
+
+| Bus | TopMetal1 (um) | DC capacity (mA) | Cuts via3 / via4 / topvia1 | Pin to far end (mOhm) |
+|---|---|---|---|---|
+| pvss | 11.0 x 158.8 | 165 | 480 / 480 / 120 | 303 |
+| out | 15.8 x 165.0 | 237 | 864 / 864 / 216 | 219 |
+| pvdd | 18.8 x 224.5 | 282 | 1152 / 1152 / 288 | 251 |
+
+Every bus and cut array carries 40 mA as DC with room to spare. Inside out_core, the Metal3 teeth
+and the via arrays of each device column do too, but the Metal1 column of a finger pair does
+not: a 0.29 um column takes 0.29 mA, while a steady 40 mA puts 0.40 mA on each of mhi's 100 drain
+columns and 0.80 mA on each of mlo's 50. Over a 40 mA sine a device's average is 40/pi mA, 0.13
+and 0.25 mA a column, within the figure. The output is therefore rated for alternating drive; a
+steady output current stays under 14.5 mA (mlo's 50 columns at their figure), which the DC load of
+section 6.1 (2 mA) keeps well inside. out_core.py prints these figures.
+
+spice/pommel.spice carries the path resistances in series with `pommel_open`'s pins (out_core's
+strap plus the bus to its far end: pvdd 323, out 416 and pvss 487 mOhm), and each route's
+capacitance to ground as layout/pommel_open.py prints it from the kit's area and fringe values
+(`make layout` on this revision), in place of the earlier estimates of 50 to 100 fF.
+
+| Route | Length (um) | Capacitance (fF) | Route | Length (um) | Capacitance (fF) |
+|---|---|---|---|---|---|
+| r | 112.8 | 10.4 | ib_core | 280.7 | 26.0 |
+| rep | 49.8 | 4.6 | ib_hi | 203.2 | 19.1 |
+| gh | 42.0 | 3.9 | ib_lo | 235.3 | 22.0 |
+| xk | 102.8 | 9.6 | ib_x | 285.8 | 26.7 |
+| isns | 236.0 | 21.9 | good | 208.7 | 19.5 |
+| hold | 224.3 | 21.0 | hiz_h | 89.7 | 8.2 |
+| holdg | 254.8 | 23.7 | test_h | 53.9 | 5.0 |
+| inp | 89.3 | 8.2 | inn | 82.8 | 7.5 |
+
 ## 8. Verification
 
 CI builds the register image and every drawn block from source, runs the unit tests of the
@@ -346,12 +430,13 @@ results are recorded in doc/, failures included.
 |---|---|---|
 | `signoff run signoff/pommel.toml` | every row of section 4.2 at the five corners, every block extracted; mismatch with 16 or 30 fixed seeds; the model; the register's bench, reset test and flow; the planted faults | README, section 2 |
 | `signoff run signoff/BLOCK.toml` | DRC, LVS and the block's own row for each drawn block; the layout faults | README, section 2 |
+| `signoff run signoff/pommel_open.toml` | DRC and LVS of the macro, and the drive row on its flat extraction at tt, ss_hot and ff_cold; the route fault | README, section 2 |
 | `make sweep` | each block's shortest bench at six corner crossings and a supply cut at a 40 mA peak | doc/sweep.md |
 | `make spread` | the open-loop Iq spread with node K held, and each block's share | doc/spread.md |
 | `make record` | node K's injection at every crossing over 5 ms of drive | doc/record.md |
 | `make thd` | the model's THD against amplitude and frequency, and its spectrum | doc/thd.md |
 
-Five faults are planted as patches to a copy of the design, and the sign-off run must see each
+Six faults are planted as patches to a copy of the design, and the sign-off run must see each
 one fail. A circuit fault patches the device in the schematic and in its block's layout script,
 so that the slip reaches the extraction that the benches simulate.
 
@@ -359,6 +444,7 @@ so that the slip reaches the extraction that the benches simulate.
 |---|---|---|
 | sense_strapped_to_out | msns's drain strapped to out in the layout | LVS of out_core |
 | core_amp_centroid_slip | one finger of XM1 wired as XM2's in the input pair's strip | LVS of core_amp |
+| macro_gh_rep_swapped | buf_hi's gh and rep drops landed on each other's line in out_core | LVS of the macro |
 | buf_hi_replica_wide | buf_hi's replica source drawn ten times too wide | row model_iq |
 | test_mirror_ratio | the test-pin copy drawn at the sense copy's width | row test_pin |
 | reg_frame_seven | a frame applied after 7 clocks | row register_bench |

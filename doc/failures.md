@@ -563,3 +563,17 @@ from the schematic (transistor-level netlists of spice/, the kit's models), in t
 - Fix: with the nodesets a set for each supply pair, Newton finds iq_open's operating point with
   node K held, so the bench starts from it and reads Iq over 5-10 us; make spread then ran every
   sample at five corners with no rerun (doc/spread.md).
+
+## The assembled macro: four routes off their columns, a fault that could not build
+- What: in the first drawing of layout/pommel_open.py the routes to buf_lo's hiz, ib, vbuf and fb
+  ports landed 0.4 um beside their junction columns, so those four ports of out_core were left
+  open and the holdg and ib_lo routes were joined through one of buf_lo's inner nets. The route fault,
+  built with `make layout` like the circuit faults, failed to build, which signoff counts as no
+  catch.
+- Cause: the columns' x were taken from the block's own coordinates, where out_core sits 0.4 um
+  further right than in the macro. `signoff extract` runs the match first and refuses a layout
+  that does not match, so a layout fault can never reach a merged extraction.
+- Fix: the columns at their macro coordinates; a metal-only connectivity check of the macro's
+  labels, run while drawing (outside the project), found the four before signoff's LVS, which then
+  matched at the first run. The route fault builds with `make gds`, as out_core's does, and LVS
+  catches it.
