@@ -399,9 +399,9 @@ Every bus and cut array carries 40 mA as DC with room to spare. Inside out_core,
 and the via arrays of each device column do too, but the Metal1 column of a finger pair does
 not: a 0.29 um column takes 0.29 mA, while a steady 40 mA puts 0.40 mA on each of mhi's 100 drain
 columns and 0.80 mA on each of mlo's 50. Over a 40 mA sine a device's average is 40/pi mA, 0.13
-and 0.25 mA a column, within the figure. The output is therefore rated for alternating drive; a
-steady output current stays under 14.5 mA (mlo's 50 columns at their figure), which the DC load of
-section 6.1 (2 mA) keeps well inside. out_core.py prints these figures.
+and 0.25 mA a column, within the figure. The output is therefore rated for alternating drive;
+a steady output current must stay under 14.5 mA (mlo's 50 columns at their figure), which the DC
+load of section 6.1 (2 mA) keeps well inside. out_core.py prints these figures.
 
 spice/pommel.spice carries the path resistances in series with `pommel_open`'s pins (out_core's
 strap plus the bus to its far end: pvdd 323, out 416 and pvss 487 mOhm), and each route's

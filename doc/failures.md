@@ -577,3 +577,13 @@ from the schematic (transistor-level netlists of spice/, the kit's models), in t
   labels, run while drawing (outside the project), found the four before signoff's LVS, which then
   matched at the first run. The route fault builds with `make gds`, as out_core's does, and LVS
   catches it.
+
+## CI: a fault's build lost a file of the kit's PCell library
+- What: in the first CI run with the macro, the build of the fault buf_hi_replica_wide stopped in
+  KLayout with "No such file or directory: /tmp/SVaricap_code_pre.py", which signoff counts as no
+  catch, so pommel.toml ended SIGNOFF FAIL.
+- Cause: the kit's PCell library writes each preprocessed module under a fixed name in the
+  temporary folder, loads it and deletes it. signoff builds its faults side by side, and with the
+  macro each `make layout` starts one KLayout run more, so two runs met on the same file.
+- Fix: the Makefile gives each KLayout run a temporary folder of its own (TMPDIR from mktemp -d,
+  removed after the run).
