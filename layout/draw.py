@@ -262,8 +262,9 @@ def stubs(terminals, y_track):
     return spans
 
 
-def columns(joined, spans, y_track, x0):
-    """Draw a junction column a net from x0 on, and every track; return each net's (row, y)."""
+def columns(joined, spans, y_track, x0, lines=None, line_from=None):
+    """Draw a junction column a net from x0 on, and every track; return each net's (row, y).
+    lines[net] = (y1, y2): a Metal4 line from x line_from that lands on the net's column."""
     port_at = {}
     for i, net in enumerate(joined):
         jx = x0 + 0.6 * i + 0.15
@@ -275,6 +276,11 @@ def columns(joined, spans, y_track, x0):
                 cuts("Via2", jx - 0.095, yt + 0.055, jx + 0.095, yt + 0.245)
                 ys += [yt, yt + 0.3]
                 port_at.setdefault(net, (row, yt))
+        if lines and net in lines:
+            y1, y2 = lines[net]
+            rect("Metal4", line_from, y1, jx + 0.15, y2)
+            cuts("Via3", jx - 0.095, y1 + 0.1, jx + 0.095, y2 - 0.1)
+            ys += [y1, y2]
         rect("Metal3", jx - 0.15, min(ys), jx + 0.15, max(max(ys), min(ys) + 0.5))
     for (row, net), (x1, x2) in spans.items():
         rect("Metal2", x1 - 0.3, y_track[(row, net)], x2 + 0.3, y_track[(row, net)] + 0.3)

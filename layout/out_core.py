@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import (RHO, g, rect, cuts, via, pcell, tap, ring, label, gaps, strip, bar_y, gate_stack,
-                  tab, column_ohm, place_mos as draw_mos, place_res as draw_res, stubs, start, finish)
+                  tab, column_ohm, place_mos as draw_mos, place_res as draw_res, stubs, columns, start, finish)
 
 #---- buf_lo devices (sizes of spice/buf_lo.spice and its buf_ota) -------------
 # name    d      g      s      b      w    l     ng
@@ -370,24 +370,9 @@ spans = stubs(terminals, y_track)
 # junction columns at the channel's left end; Metal4 lines from the power array land here
 line_y = {"r": (A_HI + 1.0, A_HI + 1.8), "repl": (A_LO + 3.4, A_LO + 4.0), "gl": (gb[0] - 0.08, gb[1] + 0.08),
           "cz": Y_CZ}
-for i, net in enumerate(joined):
-    jx = X_JOIN + 0.6 * i + 0.15
-    ys = []
-    for row in ("n", "p"):
-        if (row, net) in spans:
-            yt = y_track[(row, net)]
-            spans[(row, net)] = (jx, spans[(row, net)][1])
-            cuts("Via2", jx - 0.095, yt + 0.055, jx + 0.095, yt + 0.245)
-            ys += [yt, yt + 0.3]
-    if net in line_y:
-        y1, y2 = line_y[net]
-        rect("Metal4", X_RIGHT, y1, jx + 0.15, y2)
-        cuts("Via3", jx - 0.095, y1 + 0.1, jx + 0.095, y2 - 0.1)
-        ys += [y1, y2]
-    rect("Metal3", jx - 0.15, min(ys), jx + 0.15, max(ys))
-spans[("n", "vss")] = (X_VSS[0], spans[("n", "vss")][1])
-for (row, net), (x1, x2) in spans.items():
-    rect("Metal2", x1 - 0.3, y_track[(row, net)], x2 + 0.3, y_track[(row, net)] + 0.3)
+columns(joined, spans, y_track, X_JOIN, line_y, X_RIGHT)
+yt = y_track[("n", "vss")]
+rect("Metal2", X_VSS[0] - 0.3, yt, spans[("n", "vss")][0], yt + 0.3)      # vss's track on to its line
 
 #---- ports ---------------------------------------------------------------------
 Y_GH = (A_HI + WF_HI + 0.04, A_HI + WF_HI + 0.58)
