@@ -36,7 +36,7 @@ Emid   vmid  0 sdd 0 0.5
 *---- driver and coil ----------------------------------------------------------
 Vin    sin   0 dc {vdd/2} sin({vdd/2} 0.5 100k)
 Rin    sin   inp 1k
-Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xk xk hiz_l test_l pommel_open
+Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xk xk hiz_l test_l good pommel_open
 .include ../spice/reg_cosim.spice
 Vitst  itest 0 0.9
 Lcoil  out   coil 10u

@@ -11,7 +11,7 @@
 .param vout0={vdd-0.1}
 Vin    sin   0 pwl(0 {vdd-0.1} 19.95u {vdd-0.1} 20u 0.1)
 Rin    sin   inp 1k
-Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xk xk hiz_l test_l pommel_open
+Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xk xk hiz_l test_l good pommel_open
 .include ../spice/reg_cosim.spice
 Vitst  itest 0 0.9
 Vaload out   ld 0

@@ -17,7 +17,7 @@
 .param t_exit={10u + hiz_ms*1m}
 Vin    sin   0 {vdd/2}
 Rin    sin   inp 1k
-Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xk xk hiz_l 0 pommel_open
+Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xk xk hiz_l 0 good pommel_open
 Vhz    shz   0 pwl(0 0 10u 0 10.005u {vddl} {t_exit} {vddl} {t_exit + 5n} 0)
 Rhz    shz   hiz_l 1k
 Vitst  itest 0 0.9

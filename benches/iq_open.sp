@@ -18,7 +18,7 @@
 Ein    sin   0 sdd 0 0.5
 Rin    sin   inp 1k
 Vitst  itest 0 0.9
-Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xks xkb 0 0 pommel_open
+Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xks xkb 0 0 good pommel_open
 * K's level follows vbuf up to 1.5 V
 Exks   exks  0 sbuf 0 {1.5/vbuf}
 Vxks   exks  xks 0

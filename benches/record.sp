@@ -12,7 +12,7 @@
 .param vout0={vdd/2}
 Vin    sin   0 dc {vdd/2} sin({vdd/2} 0.5 100k 20u)
 Rin    sin   inp 1k
-Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xks xkb hiz_l test_l pommel_open
+Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xks xkb hiz_l test_l good pommel_open
 .include ../spice/reg_cosim.spice
 * node K's injection, xsense's output into buf_hi's node K
 Vk     xks   xkb 0

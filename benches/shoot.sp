@@ -18,7 +18,7 @@
 Vin    sin   0 pwl(0 {v0} 0.5u {v0} 0.55u {hi} 13u {hi} 13.05u {lo} 38u {lo} 38.05u {hi}
 +                  63u {hi} 63.05u {lo} 88u {lo} 88.05u {hi} 113u {hi})
 Rin    sin   inp 1k
-Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xks xkb hiz_l test_l pommel_open
+Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xks xkb hiz_l test_l good pommel_open
 .include ../spice/reg_cosim.spice
 * node K's injection, xsense's output into buf_hi's node K
 Vk     xks   xkb 0

@@ -18,7 +18,7 @@
 Vin    sin   0 pwl(0 {vdd/2} 2u {vdd/2} 2.05u {vdd/2+0.4})
 Rin    sin   inp 1k
 Vitst  itest 0 0.9
-Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi fbh fbl xk xk 0 0 pommel_open
+Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi fbh fbl xk xk 0 0 good pommel_open
 Lcoil  out   coil 10u
 Rcoil  coil  vmid 10
 Vinh   fbh   oi pwl(0 0 0.5u 0 0.501u 1 0.6u 1 0.601u -1 0.7u -1 0.701u 0)

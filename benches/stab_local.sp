@@ -15,7 +15,7 @@
 Vin    sin   0 {vdd/2 + iout_ma*0.01}
 Rin    sin   inp 1k
 Vitst  itest 0 0.9
-Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi fbh fbl xk xk 0 0 pommel_open
+Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi fbh fbl xk xk 0 0 good pommel_open
 Lcoil  out   coil 10u
 Rcoil  coil  vmid 10
 Vinh   fbh   oi dc 0 ac 1 pwl(0 0 0.3u 0 0.301u 5m)

@@ -26,7 +26,7 @@
 Ein    sin0  0 sdd 0 0.5
 Voff   sin   sin0 pwl(0 0.2 80u 0.2 80.05u -0.2)
 Rin    sin   inp 1k
-Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xk xk hiz_l test_l pommel_open
+Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xk xk hiz_l test_l good pommel_open
 .include ../spice/reg_cosim.spice
 Vitst  itest 0 0.9
 Vacoil out   cin 0

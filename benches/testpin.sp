@@ -9,7 +9,7 @@
 .param vout0={vdd/2}
 Vin    sin   0 {vdd/2}
 Rin    sin   inp 1k
-Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xk xk hiz_l test_l pommel_open
+Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xk xk hiz_l test_l good pommel_open
 .include ../spice/reg_cosim.spice
 Vitst  itest 0 0.9
 Lcoil  out   coil 10u

@@ -9,7 +9,7 @@
 Vin    sin   0 {vdd/2}
 Rin    sin   inp 1k
 Vitst  itest 0 0.9
-Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xks xkb 0 0 pommel_open
+Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xks xkb 0 0 good pommel_open
 Lcoil  out   coil 10u
 Rcoil  coil  vmid 10
 Vret   xks   xkb 0

@@ -234,11 +234,24 @@ for none, and what covers it.
    * - H4
      - In the twin, a side that is down is driven by the other through the coil
      - serious
-     - one hold for both sides
-     - not built yet (the H-bridge twin)
+     - one hold for both sides: bridge_hold asks both sides' hiz when the
+       register's hiz is set or either side's supply-good is low, and each
+       side's vdd is its own pvdd, so that its supply-good watches the rail of
+       its power device
+     - ``signoff/pommel_bridge.toml``: bhiz (hiz at +-40 mA) and bsupply (side
+       B's pvdd late at power-up, cut at +40 and -40 mA) at tt and ff_cold,
+       rows ``bridge_hiz_*`` and ``bridge_supply_*``. The coil current is under
+       1 mA within 5 us of hold in every case; ``bridge_supply_over`` is missed
+       when the cut side sinks (outb 0.5-0.7 V over its dead pvdd for about
+       1 us, three tries in doc/failures.md) and the stress rows share the
+       single driver's finding; all three are in signoff/pending
    * - H5
      - CI past 2 CPU-hours once every block is drawn and the twin is added
      - major
      - merged fingers in every extraction; a CPU line per configuration; the
-       nodesets that cut the transient fallback
+       nodesets that cut the transient fallback, with a set for the bridge's
+       two sides; the bridge's phase margin on side A only, its mismatch at tt
+       (16 seeds), its transistor THD at tt and ss_hot with the model at five
+       corners, its modes at two corners, and its hiz and supply benches
+       shortened to 45 and 28 us
      - ``.ci/run`` prints each configuration's CPU time; README section 2

@@ -89,12 +89,12 @@ def mismatch_header(header, seed):
     return text
 
 
-def top_netlist():
-    """pommel_open from the top netlist: the driver without the register's hook-up."""
-    text = (ROOT / "spice" / "pommel.spice").read_text()
-    found = re.search(r"^\.subckt pommel_open\b.*?^\.ends pommel_open\b", text, re.M | re.S)
+def subcircuit(path, name):
+    """One .subckt of a netlist file, as the run folder's own file holds it."""
+    text = (ROOT / path).read_text()
+    found = re.search(rf"^\.subckt {name}\b.*?^\.ends {name}\b", text, re.M | re.S)
     if not found:
-        raise BenchError("no pommel_open in spice/pommel.spice")
+        raise BenchError(f"no {name} in {path}")
     return found.group(0) + "\n"
 
 
@@ -126,8 +126,13 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     (folder / "header.spice").write_text(header)
     shutil.copy(os.environ["SIGNOFF_NETLIST"], folder / "cells.spice")
-    (folder / "pommel_open.spice").write_text(top_netlist())
+    # pommel_open without the register's hook-up; the bridge's hold is a schematic cell
+    (folder / "pommel_open.spice").write_text(subcircuit("spice/pommel.spice", "pommel_open"))
+    (folder / "pommel_bridge_open.spice").write_text(subcircuit("spice/pommel_bridge.spice", "pommel_bridge_open"))
+    (folder / "bridge_hold.spice").write_text(subcircuit("spice/bridge_hold.spice", "bridge_hold"))
     shutil.copy(ROOT / "benches" / "nodeset_open.inc", folder / "nodeset_open.inc")
+    shutil.copy(ROOT / "benches" / "nodeset_bridge.inc", folder / "nodeset_bridge.inc")
+    corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # block runs
@@ -157,6 +162,10 @@ def main():
     spice(folder, "thd.sp")
     time_points, columns = table(folder / "thd_wave.txt", 2)
     thd_spice = 100 * thd(harmonics(time_points, columns[:, 0], FREQUENCY, periods=2))
+    if corner == "tt":
+        spice(folder, "thd_bridge.sp")
+        time_points, columns = table(folder / "thd_bridge_wave.txt", 2)
+        bridge_spice = 100 * thd(harmonics(time_points, columns[:, 0], FREQUENCY, periods=2))
 
     # model
     thd_model = model.thd_pct(stage, outer, loop, AMPLITUDE, FREQUENCY)
@@ -172,10 +181,23 @@ def main():
     log_spread = np.std(np.log(iq_samples), ddof=1)
     pm, ugf = outer.margins()
 
+    # bridge, sides alike and every pair of samples
+    bridge = model.bridge_thd_pct(model.Side(stage, outer, loop), model.Side(stage, outer, loop),
+                                  AMPLITUDE, FREQUENCY)
+    mismatch = bridge_mismatch(stage, loop, samples, found_spread)
+    bridge_worst, (first, second) = model.worst_bridge_thd_pct(stage, outer, loop, mismatch, AMPLITUDE, FREQUENCY)
+
     print(f"thd_pct = {thd_model:.5g}")
     print(f"thd_spice_pct = {thd_spice:.5g}")
     print(f"thd_err_pct = {relative_error_pct(thd_model, thd_spice):.4g}")
     print(f"thd_10k_pct = {thd_low:.5g}")
+    print(f"bridge_thd_pct = {bridge:.5g}")
+    print(f"bridge_thd_mc_pct: the largest over the {SEEDS * (SEEDS - 1) // 2} pairs of two different samples,"
+          f" here samples {first + 1} and {second + 1}")
+    print(f"bridge_thd_mc_pct = {bridge_worst:.5g}")
+    if corner == "tt":
+        print(f"bridge_thd_spice_pct = {bridge_spice:.5g}")
+        print(f"bridge_thd_err_pct = {relative_error_pct(bridge, bridge_spice):.4g}")
     print(f"iq_ma = {iq * 1e3:.5g}")
     print(f"iq_open_ma = {iq_open * 1e3:.5g}")
     print(f"iq_low_ma = {iq_low * 1e3:.5g}")
@@ -196,6 +218,19 @@ def main():
     print(f"core_fit_error = {outer.core_error:.3g}")
     print(f"stage_fit_error = {outer.stage_error:.3g}")
     print(f"cpu_s = {time.process_time() - started + children_cpu():.4g}")
+
+
+def bridge_mismatch(stage, loop, samples, nominal):
+    """A row a sample for the bridge's sides: stage offset, sense offset and input offset.
+
+    Each is the sample's own, against the nominal blocks' run at rest.
+    """
+    iq = need(nominal, "iq_ma", "spread.sp")
+    sense = loop.input_offset(need(nominal, "ik_ua", "spread.sp") * 1e-6, IX)
+    offset = need(nominal, "vos_mv", "spread.sp")
+    return np.array([[model.stage_offset(stage, loop, s[0] / iq),
+                      loop.input_offset(s[2] * 1e-6, IX) - sense,
+                      (s[3] - offset) * 1e-3] for s in samples])
 
 
 def children_cpu():

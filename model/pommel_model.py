@@ -10,12 +10,14 @@ from spectrum import thd
 
 COIL_R = 10.0
 COIL_L = 10e-6
+BRIDGE_COIL_R = 20.0
+BRIDGE_COIL_L = 20e-6
 HARMONICS = 10
 SAMPLES = 512
 
 
-def coil_impedance(frequency):
-    return COIL_R + 2j * np.pi * frequency * COIL_L
+def coil_impedance(frequency, resistance=COIL_R, inductance=COIL_L):
+    return resistance + 2j * np.pi * frequency * inductance
 
 
 # ---- power devices -----------------------------------------------------------
@@ -68,6 +70,19 @@ def surface(coefficients, x, level):
     return surface_terms(np.asarray(x, float), np.asarray(level, float)) @ coefficients
 
 
+class Span:
+    """The range of a buffer's input that its fit saw, at each output level."""
+
+    def __init__(self, x, level):
+        self.levels = np.unique(np.round(level, 6))
+        rows = [np.abs(level - value) < 1e-6 for value in self.levels]
+        self.lowest = np.array([np.min(x[row]) for row in rows])
+        self.highest = np.array([np.max(x[row]) for row in rows])
+
+    def clip(self, x, level):
+        return np.clip(x, np.interp(level, self.levels, self.lowest), np.interp(level, self.levels, self.highest))
+
+
 class Stage:
     """The totem pole with its two replica-biased floating buffers.
 
@@ -78,7 +93,9 @@ class Stage:
     Bhi and Blo are the buffers' laws (gain Av near zero, bending at large
     inputs). Vrep and Vrepl are the replicas' Vgs, which move with the summer
     current each replica takes, so they too follow the buffer's input. Each is a
-    polynomial in its input with a tilt in the output level. Rk is node K's
+    polynomial in its input with a tilt in the output level, held at the edge of
+    the inputs it was fitted on at each level: beyond them the polynomial bends
+    back and would turn a device that is off on again. Rk is node K's
     transresistance, through which the cross-current loop's Ik moves mhi's gate.
     """
 
@@ -93,9 +110,11 @@ class Stage:
         useful = np.abs(iout) < 0.1
         self.upper_gain = fit_surface(delta[useful], level[useful], (gh - rep)[useful])
         self.upper_replica = fit_surface(delta[useful], level[useful], (rep - r)[useful])
+        self.upper_span = Span(delta[useful], level[useful])
         live = useful & (gl > 0.2)
         self.lower_gain = fit_surface(-delta[live], level[live], (gl - repl)[live])
         self.lower_replica = fit_surface(-delta[live], level[live], repl[live])
+        self.lower_span = Span(-delta[live], level[live])
         self.gl_floor = float(np.min(gl))
         ilo = ihi - iout
         self.upper = Device(gh - out, vdd - out, ihi)
@@ -107,10 +126,12 @@ class Stage:
 
     def gates(self, delta, out, ik=0.0):
         level = out - self.vmid
-        g = surface(self.upper_gain, delta, level) + self.rk * ik
-        vgs_hi = delta + surface(self.upper_replica, delta, level) + g
-        h = surface(self.lower_gain, -delta, level)
-        gl = np.maximum(surface(self.lower_replica, -delta, level) + h, self.gl_floor)
+        upper = self.upper_span.clip(delta, level)
+        g = surface(self.upper_gain, upper, level) + self.rk * ik
+        vgs_hi = delta + surface(self.upper_replica, upper, level) + g
+        lower = self.lower_span.clip(-delta, level)
+        h = surface(self.lower_gain, lower, level)
+        gl = np.maximum(surface(self.lower_replica, lower, level) + h, self.gl_floor)
         return vgs_hi, gl
 
     def currents(self, delta, out, ik=0.0):
@@ -122,19 +143,40 @@ class Stage:
         return ihi - ilo
 
     def delta_for(self, current, out, ik=0.0):
-        """r - out that makes the stage deliver current at level out (bisection)."""
+        """r - out that makes the stage deliver current at level out.
+
+        Bisection over -0.4..0.6 V first, because outside its sweep the fitted
+        law can bend back. Once the bracket is 4 mV wide, regula falsi with the
+        Illinois step closes it in a few steps where bisection took 40 more.
+        """
         current, out = np.broadcast_arrays(np.asarray(current, float), np.asarray(out, float))
         low = np.full(current.shape, -0.4)
         high = np.full(current.shape, 0.6)
-        for _ in range(48):
+        below = np.full(current.shape, np.nan)
+        above = np.full(current.shape, np.nan)
+        for _ in range(8):
             mid = (low + high) / 2
-            above = self.output(mid, out, ik) > current
-            high = np.where(above, mid, high)
-            low = np.where(above, low, mid)
-        delta = (low + high) / 2
-        if np.any(delta < -0.399) or np.any(delta > 0.599):
+            error = self.output(mid, out, ik) - current
+            rising = error > 0
+            low, below = np.where(rising, low, mid), np.where(rising, below, error)
+            high, above = np.where(rising, mid, high), np.where(rising, error, above)
+        if np.any(np.isnan(below) | np.isnan(above)):
             raise ValueError("the stage's law does not reach the asked current")
-        return delta
+
+        kept = np.zeros(current.shape)
+        for _ in range(60):
+            delta = high - above * (high - low) / (above - below)
+            error = self.output(delta, out, ik) - current
+            rising = error > 0
+            # Illinois: an end kept twice in a row has its error halved
+            below = np.where(rising, np.where(kept < 0, below / 2, below), error)
+            above = np.where(rising, error, np.where(kept > 0, above / 2, above))
+            low = np.where(rising, low, delta)
+            high = np.where(rising, delta, high)
+            kept = np.where(rising, -1.0, 1.0)
+            if np.all((high - low < 1e-13) | (error == 0)):
+                return delta
+        raise ValueError("the stage's law did not settle")
 
 
 # ---- cross-current loop -------------------------------------------------------
@@ -298,6 +340,110 @@ def smaller_peak(ihi, ilo):
 def thd_pct(stage, outer, loop, amplitude, frequency):
     harmonics, _, _ = drive(stage, outer, loop, amplitude, frequency)
     return 100 * thd(harmonics)
+
+
+# ---- bridge -------------------------------------------------------------------
+class Side:
+    """One driver of the bridge: the fitted blocks with a sample's own mismatch.
+
+    Under drive node K carries the loop's driven injection, moved by the
+    sample's sense offset, plus stage_offset, the injection that moves the
+    nominal stage's open-loop Iq as far as the sample's own stage moves it.
+    input_offset is core_amp's, which the follower passes to out. Each figure
+    may be a column, one row a bridge.
+    """
+
+    def __init__(self, stage, outer, loop, stage_offset=0.0, sense_offset=0.0, input_offset=0.0):
+        self.stage = stage
+        self.outer = outer
+        self.injection = loop.injection(loop.clip / 2 + np.asarray(sense_offset, float)) + stage_offset
+        self.input_offset = np.asarray(input_offset, float)
+
+    def law(self, current, out):
+        return self.stage.delta_for(current, out, self.injection)
+
+
+def stage_offset(stage, loop, ratio):
+    """The injection at K that moves the nominal stage's open-loop Iq by ratio."""
+    nominal = quiescent(stage, loop, ik=0.0)[0]
+    return brentq(lambda x: quiescent(stage, loop, ik=x)[0] - ratio * nominal, -8e-6, 8e-6, xtol=1e-13)
+
+
+def bridge_drive(side_a, side_b, amplitude, frequency, count=HARMONICS, iterations=40):
+    """Coil current of the bridge under a sine asking amplitude (A peak), by harmonic balance.
+
+    Each side is a follower, out = G (inp + Vos) - d / (1 + A) with
+    G = A / (1 + A), and d = r - out is its stage's law at the current it
+    delivers. A delivers the coil current i, and B takes it back:
+      outA = vmid + G (+v/2 + VosA) - dA / (1 + A),   dA = lawA(+i, outA)
+      outB = vmid + G (-v/2 + VosB) - dB / (1 + A),   dB = lawB(-i, outB)
+      Z i  = outA - outB
+    The fundamental of i is held at the asked amplitude, which sets v; every
+    other harmonic, DC included, is what the two laws leave. With matched
+    sides dB is dA half a cycle later, so the even harmonics of dA - dB
+    cancel and the odd ones double. Returns the coil current's harmonics
+    1..count, its DC part and v (V peak, complex), a row a bridge where the
+    sides hold columns.
+    """
+    n = np.arange(SAMPLES // 2 + 1)
+    impedance = coil_impedance(n * frequency, BRIDGE_COIL_R, BRIDGE_COIL_L)
+    gain_a = side_a.outer.core_gain(n * frequency)
+    gain_b = side_b.outer.core_gain(n * frequency)
+    follow_a, follow_b = gain_a / (1 + gain_a), gain_b / (1 + gain_b)
+    dc, fundamental = (n == 0) * float(SAMPLES), (n == 1) * 1.0
+    asked = -1j * amplitude * SAMPLES / 2
+    vmid = side_a.stage.vmid
+
+    def outputs(law_a, law_b):
+        """The spectra of outA - vmid and outB - vmid, and v set for the asked fundamental."""
+        v = ((impedance[1] * asked + law_a[..., 1:2] / (1 + gain_a[1]) - law_b[..., 1:2] / (1 + gain_b[1]))
+             / ((follow_a[1] + follow_b[1]) / 2))
+        out_a = follow_a * (v / 2 * fundamental + side_a.input_offset * dc) - law_a / (1 + gain_a)
+        out_b = follow_b * (-v / 2 * fundamental + side_b.input_offset * dc) - law_b / (1 + gain_b)
+        return out_a, out_b, v
+
+    out_a, out_b, v = outputs(np.zeros(n.shape, complex), np.zeros(n.shape, complex))
+    current = (out_a - out_b) / impedance
+    for _ in range(iterations):
+        wave = np.fft.irfft(current, SAMPLES)
+        law_a = np.fft.rfft(side_a.law(wave, vmid + np.fft.irfft(out_a, SAMPLES)))
+        law_b = np.fft.rfft(side_b.law(-wave, vmid + np.fft.irfft(out_b, SAMPLES)))
+        out_a, out_b, v = outputs(law_a, law_b)
+        update = (out_a - out_b) / impedance
+        settled = np.max(np.abs(update - current)) < 1e-9 * SAMPLES
+        current = update
+        if settled:
+            break
+    else:
+        raise ValueError(f"the bridge's harmonic balance did not settle at {frequency:g} Hz")
+
+    return current[..., 1:count + 1] * 2 / SAMPLES, current[..., 0].real / SAMPLES, v[..., 0] * 2 / SAMPLES
+
+
+def bridge_thd_pct(side_a, side_b, amplitude, frequency):
+    """THD of the coil current in percent, a value a bridge where the sides hold columns."""
+    lines, _, _ = bridge_drive(side_a, side_b, amplitude, frequency)
+    if lines.ndim == 1:
+        return 100 * thd(lines)
+    return np.array([100 * thd(row) for row in lines])
+
+
+def worst_bridge_thd_pct(stage, outer, loop, mismatch, amplitude, frequency):
+    """The largest bridge THD over every pair of two different samples, and that pair.
+
+    mismatch holds a row a sample: its stage offset, sense offset and input
+    offset, as Side takes them. Swapping the sides mirrors the coil current,
+    which keeps its THD, so each pair is taken once.
+    """
+    mismatch = np.asarray(mismatch, float)
+    if mismatch.ndim != 2 or mismatch.shape[0] < 2 or mismatch.shape[1] != 3 or not np.all(np.isfinite(mismatch)):
+        raise ValueError("the bridge's spread needs two or more samples of three finite offsets")
+    first, second = np.triu_indices(mismatch.shape[0], k=1)
+    side_a = Side(stage, outer, loop, *mismatch[first].T[:, :, None])
+    side_b = Side(stage, outer, loop, *mismatch[second].T[:, :, None])
+    values = bridge_thd_pct(side_a, side_b, amplitude, frequency)
+    worst = int(np.argmax(values))
+    return float(values[worst]), (int(first[worst]), int(second[worst]))
 
 
 # ---- quiescent spread ---------------------------------------------------------

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# record.py  model THD against amplitude and frequency
+# record.py  model THD against amplitude, single driver and bridge
 # ------------------------------------------------------------------------------
 import re
 import sys
@@ -12,91 +12,172 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.append(str(HERE.parent / "tools"))
 import bench  # noqa: E402
 import pommel_model as model  # noqa: E402
-from spectrum import harmonics, thd  # noqa: E402
+from harmonics import parts  # noqa: E402
+from spectrum import harmonics  # noqa: E402
 
-AMPLITUDES_MA = [5, 10, 15, 20, 25, 30, 35, 40, 45]
-FREQUENCIES_KHZ = [10, 20, 50, 100, 200]
-SPECTRUM_HARMONICS = 40
+CORNERS = ["tt", "ss_cold", "ss_hot", "ss_skew", "ff_cold"]
+AMPLITUDES_MA = [1, 2, 3, 5, 7, 10, 15, 20, 25, 30, 35, 40, 45]
+FREQUENCY = 100e3
+MODES = ["single", "bridge"]
+LOADS = {"single": "10 Ohm + 10 uH", "bridge": "20 Ohm + 20 uH"}
 
 
-def main(folder, markdown, picture, command):
-    folder = Path(folder)
+# ---- model --------------------------------------------------------------------
+def corner_fit(folder):
+    """vdd and the fitted blocks of one corner's model run."""
     header = (folder / "header.spice").read_text()
     found = re.search(r"^\.param vdd=(\S+)", header, re.M)
     if not found:
-        raise bench.BenchError("no vdd in the run's header")
-    vdd = float(found.group(1))
-    corner = header.splitlines()[0].lstrip("* ").strip()
-    stage, loop, outer = bench.fitted(folder, vdd)
+        raise bench.BenchError(f"no vdd in {folder / 'header.spice'}")
+    return bench.fitted(folder, float(found.group(1)))
+
+
+def model_thd_pct(stage, loop, outer, mode, amplitude):
+    """THD in percent, or None where the stage's fitted law does not reach the asked current."""
+    try:
+        if mode == "single":
+            return model.thd_pct(stage, outer, loop, amplitude, FREQUENCY)
+        side = model.Side(stage, outer, loop)
+        return model.bridge_thd_pct(side, side, amplitude, FREQUENCY)
+    except ValueError as error:
+        if "does not reach" in str(error):
+            return None
+        raise
+
+
+def model_parts(stage, loop, outer, mode, amplitude):
+    """(THD, even, odd) of the model as ratios, at one amplitude."""
+    if mode == "single":
+        lines, _, _ = model.drive(stage, outer, loop, amplitude, FREQUENCY)
+    else:
+        side = model.Side(stage, outer, loop)
+        lines, _, _ = model.bridge_drive(side, side, amplitude, FREQUENCY)
+    return parts(lines)
+
+
+# ---- transistors --------------------------------------------------------------
+def transistor_points(path):
+    """Amplitude (mA peak) and (THD, even, odd) of each mode from the beven bench's waveforms."""
+    time, columns = bench.table(Path(path), 2)
+    points = {}
+    for mode, wave in zip(["bridge", "single"], columns.T):
+        lines = harmonics(time, wave, FREQUENCY, periods=2)
+        points[mode] = (float(np.abs(lines[0])), parts(lines))
+    return points
+
+
+# ---- record -------------------------------------------------------------------
+def cell(value):
+    return "-" if value is None else f"{value:.4f}"
+
+
+def main(runs, wave, markdown, picture, model_command, transistor_command):
+    runs = Path(runs)
+    fits = {}
+    for corner in CORNERS:
+        folder = runs / corner / "model"
+        if not folder.is_dir():
+            raise bench.BenchError(f"no model run at {corner} in {runs}")
+        fits[corner] = corner_fit(folder)
 
     # sweeps
-    grid = np.array([[model.thd_pct(stage, outer, loop, a * 1e-3, f * 1e3) for f in FREQUENCIES_KHZ]
-                     for a in AMPLITUDES_MA])
-    lines, _, _ = model.drive(stage, outer, loop, 0.040, 100e3, count=SPECTRUM_HARMONICS)
-    level_dbc = 20 * np.log10(np.maximum(np.abs(lines) / np.abs(lines[0]), 1e-12))
-    time_points, columns = bench.table(folder / "thd_wave.txt", 2)
-    spice_pct = 100 * thd(harmonics(time_points, columns[:, 0], 100e3, periods=2))
+    grid = {mode: {corner: [model_thd_pct(*fits[corner], mode, a * 1e-3) for a in AMPLITUDES_MA]
+                   for corner in CORNERS} for mode in MODES}
+    points = transistor_points(wave)
+    compared = {mode: model_parts(*fits["tt"], mode, points[mode][0] * 1e-3) for mode in MODES}
 
     # plot
-    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
-    for j, f in enumerate(FREQUENCIES_KHZ):
-        left.plot(AMPLITUDES_MA, grid[:, j], marker="o", markersize=3, label=f"{f} kHz")
-    left.set_xlabel("coil current, mA peak")
-    left.set_ylabel("THD, %")
-    left.set_yscale("log")
-    left.grid(True, which="both", alpha=0.3)
-    left.legend(fontsize=7)
-    left.set_title("THD of the coil current (model)", fontsize=9)
-    order = np.arange(2, SPECTRUM_HARMONICS + 1)
-    right.bar(order, level_dbc[1:] + 140, bottom=-140, width=0.6)
-    right.set_xlabel("harmonic of 100 kHz")
-    right.set_ylabel("dBc")
-    right.set_ylim(-140, -40)
-    right.grid(True, alpha=0.3)
-    right.set_title("spectrum at 40 mA, 100 kHz (model)", fontsize=9)
-    figure.suptitle(f"pommel-drive, {corner}, model fitted by: {command}", fontsize=7)
-    figure.tight_layout()
+    figure, axes = plt.subplots(figsize=(7.6, 4.0), dpi=90)
+    colours = dict(zip(CORNERS, plt.rcParams["axes.prop_cycle"].by_key()["color"]))
+    for mode, style in zip(MODES, ["-", "--"]):
+        for corner in CORNERS:
+            values = [np.nan if v is None else v for v in grid[mode][corner]]
+            axes.plot(AMPLITUDES_MA, values, style, color=colours[corner], linewidth=1.2,
+                      label=f"{mode}, {corner}")
+    for mode, marker in zip(MODES, ["o", "s"]):
+        amplitude, (total, _, _) = points[mode]
+        axes.plot(amplitude, 100 * total, marker, color="black", markerfacecolor="none", markersize=7,
+                  label=f"{mode}, transistors, tt")
+    axes.set_xscale("log")
+    axes.set_yscale("log")
+    axes.set_xticks([1, 2, 3, 5, 10, 20, 40])
+    axes.set_xticklabels(["1", "2", "3", "5", "10", "20", "40"])
+    axes.set_xlabel("coil current, mA peak")
+    axes.set_ylabel("THD, %")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
+    axes.set_title("THD at 100 kHz: single driver (solid), bridge (dashed), model", fontsize=9)
+    figure.text(0.01, 0.005, f"generated by model/record.py from: {model_command}; {transistor_command}",
+                fontsize=6)
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(picture)
+    plt.close(figure)
 
-    # record
-    head = "| mA peak | " + " | ".join(f"{f} kHz" for f in FREQUENCIES_KHZ) + " |"
-    rows = [head, "|---" * (len(FREQUENCIES_KHZ) + 1) + "|"]
-    for a, values in zip(AMPLITUDES_MA, grid):
-        rows.append(f"| {a} | " + " | ".join(f"{v:.4f}" for v in values) + " |")
-    spectrum_rows = ["| harmonic | " + " | ".join(str(k) for k in range(2, 11)) + " |",
-                     "|---" * 10 + "|",
-                     "| dBc | " + " | ".join(f"{v:.1f}" for v in level_dbc[1:10]) + " |"]
-    text = f"""# THD of the coil current (model)
+    # tables
+    def amplitude_table(mode):
+        rows = ["| mA peak | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
+        for k, a in enumerate(AMPLITUDES_MA):
+            rows.append(f"| {a} | " + " | ".join(cell(grid[mode][c][k]) for c in CORNERS) + " |")
+        return "\n".join(rows)
 
-Every figure here comes from the model (`model/pommel_model.py`), fitted to the block runs
-of `{command}` at {corner}. The same run simulated the whole driver on transistors at
-100 kHz and 40 mA peak, where it gave {spice_pct:.4f} % against the model's {grid[AMPLITUDES_MA.index(40), FREQUENCIES_KHZ.index(100)]:.4f} %.
+    compare = ["| Mode | Coil current, mA peak | THD, transistors | THD, model | Even, transistors"
+               " | Even, model | Odd, transistors | Odd, model |", "|---" * 8 + "|"]
+    for mode in MODES:
+        amplitude, measured = points[mode]
+        compare.append(f"| {mode} | {amplitude:.3f} | " + " | ".join(
+            f"{100 * measured[j]:.4f} | {100 * compared[mode][j]:.4f}" for j in range(3)) + " |")
+    missing = [f"{c} ({mode}, {a} mA)" for mode in MODES for c in CORNERS
+               for a, v in zip(AMPLITUDES_MA, grid[mode][c]) if v is None]
+    gaps = ("" if not missing else
+            "\nA dash marks a current that the model's fitted stage law does not reach:"
+            f" {', '.join(missing)}.\n")
 
-## 1. THD against amplitude and frequency
+    text = f"""# THD of the coil current against amplitude
 
-The table gives the THD of the coil current in percent, for a sine asking the peak current in
-the first column.
+Generated by `model/record.py` (`make thd`) from the model runs of
+`{model_command}`, at the five corners of signoff/pommel.limits.toml, and the
+transistor run of `{transistor_command}`.
 
-{chr(10).join(rows)}
+The single driver drives 10 Ohm + 10 uH to mid-rail, and the bridge drives 20 Ohm + 20 uH
+between its two sides, each side a driver of its own. Both take a 100 kHz sine. The model
+(`model/pommel_model.py`) is fitted to each corner's block runs, with both sides of the bridge
+alike.
 
-## 2. Spectrum
+## 1. Single driver
 
-The harmonics of the coil current at 100 kHz and 40 mA peak, relative to the fundamental, are
-listed below up to the tenth; the plot carries them to the {SPECTRUM_HARMONICS}th.
+The table gives the model's THD of the coil current in percent, for a sine asking the peak current
+in the first column.
 
-{chr(10).join(spectrum_rows)}
+{amplitude_table("single")}
+{gaps}
+## 2. Bridge
 
-![THD and spectrum (model)]({Path(picture).name})
+The bridge's THD in percent, from the same fits, is given below.
+
+{amplitude_table("bridge")}
+
+## 3. Transistors at 3 mA peak
+
+At small amplitude the crossover of each side is asymmetric, so a single driver's distortion is
+mostly even, and the bridge cancels the even part as far as its sides match. The table compares
+the beven bench at tt (both modes simulated side by side) with the model at the same coil current,
+each harmonic group in percent of the fundamental.
+
+{chr(10).join(compare)}
+
+![THD against amplitude, both modes, five corners]({Path(picture).name})
 """
     Path(markdown).write_text(text)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 5:
-        sys.exit("usage: record.py RUN_FOLDER RECORD.md PLOT.png COMMAND")
+    if len(sys.argv) != 7:
+        sys.exit("usage: record.py MODEL_RUNS BEVEN_WAVE RECORD.md PLOT.png MODEL_COMMAND BEVEN_COMMAND")
     try:
         main(*sys.argv[1:])
     except (bench.BenchError, ValueError, OSError) as error:

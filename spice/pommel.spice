@@ -7,8 +7,9 @@
 * senses of out, xks and xkb the two sides of node K), the register's outputs as
 * ports, and the straps and route loads that the extractions lack. A deck
 * of pommel_open ties out, fbh and fbl to oi and joins xks to xkb to get the
-* closed driver.
-.subckt pommel_open inp inn out itest iref vdd vbuf vddl vss pvdd pvss oi fbh fbl xks xkb hiz_l test_l
+* closed driver. good, the bias block's supply-good, is brought out for the
+* bridge (spice/pommel_bridge.spice), whose one hold takes both sides'.
+.subckt pommel_open inp inn out itest iref vdd vbuf vddl vss pvdd pvss oi fbh fbl xks xkb hiz_l test_l good
 Xcore  inp inn r ib_core hold vbuf vss core_amp
 Xhi    r fbh rep gh xkb ib_hi holdg vbuf vss buf_hi
 Xoc    oi fbl r rep gh isns ib_lo holdg vdd vbuf vss pvd pvs out_core

@@ -28,6 +28,22 @@ def test_known_rows(tmp_path):
     assert "old" not in text and text.endswith("after\n")
 
 
+def test_named_table_leaves_the_main_one(tmp_path):
+    sheet = tmp_path / "sheet.md"
+    begin, end = datasheet_table.markers("bridge")
+    sheet.write_text(f"{datasheet_table.BEGIN}\nmain\n{datasheet_table.END}\n{begin}\nold\n{end}\n")
+    code = datasheet_table.main(["--table", "bridge", str(sheet), "run B", str(CASES), "--",
+                                 str(CASES / "rows.toml")])
+    assert code == 0
+    text = sheet.read_text()
+    assert "main" in text and "old" not in text and "run B" in text
+    assert text.index(begin) > text.index(datasheet_table.END)
+    with pytest.raises(ValueError):
+        datasheet_table.replace(text, "x", "other")
+    with pytest.raises(ValueError):
+        datasheet_table.markers("Bad name")
+
+
 def test_min_max_in_both_orders(tmp_path):
     found = [("tt", 3.3, "schematic"), ("ff_cold", 3.9, "schematic")]
     spec = {"about": "x", "unit": "V"}
@@ -65,3 +81,5 @@ def test_source_names_the_netlist():
     assert datasheet_table.source("iq", "schematic") == "schematic"
     assert datasheet_table.source("iq", "configured") == "extracted layout, every block"
     assert datasheet_table.source("model_iq", "layout").startswith("model")
+    assert datasheet_table.source("bridge_model_thd", "configured").startswith("model")
+    assert datasheet_table.source("bridge_drive", "schematic").endswith("bridge_hold's schematic")

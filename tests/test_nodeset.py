@@ -35,6 +35,7 @@ def point(shift):
     nodes["v(xdut.xbias.net_45_08_63_865)"] = 2.0 + shift / 5
     nodes["v(oi)"] = 0.9
     nodes["v(xk)"] = 1.4 + shift
+    nodes["v(good)"] = 3.3
     nodes["v(hiz_l)"] = 0.0
     nodes["v(vdd)"] = 1.79977
     nodes["v(n.xdut.xhi.xmpo.nsg13_hv_pmos#gp)"] = 2.1
@@ -67,8 +68,9 @@ def test_parabola_through_the_three_loads():
 
 
 def test_files(tmp_path):
-    macro, opn = tmp_path / "macro.inc", tmp_path / "open.inc"
-    nodeset.main(["nodeset.py", folders(tmp_path, {"ff_cold": 0.5}), str(macro), str(opn), "make nodeset"])
+    macro, opn, bridge = tmp_path / "macro.inc", tmp_path / "open.inc", tmp_path / "bridge.inc"
+    nodeset.main(["nodeset.py", folders(tmp_path, {"ff_cold": 0.5}), str(macro), str(opn), str(bridge),
+                  "make nodeset"])
     whole, macro_whole = opn.read_text(), macro.read_text()
     # one set a supply pair: tt's is the last, after .else
     for text in (whole, macro_whole):
@@ -83,6 +85,7 @@ def test_files(tmp_path):
     expr = gh.split("=", 1)[1]
     assert value(expr, -1) == pytest.approx(1.2) and value(expr, 1) == pytest.approx(2.6)
     assert ".nodeset v(oi)=0.9" in open_text.splitlines()
+    assert ".nodeset v(good)=3.3" in open_text.splitlines()
     assert "v(vdd)" not in open_text and "v(xk)" not in open_text and "hiz_l" not in open_text
     assert ".nodeset v(xdut.xbias.n59)=0.59" in open_text.splitlines()
     # nets that every extracted netlist names so keep their parabola: the block's own nets and a
@@ -99,8 +102,8 @@ def test_files(tmp_path):
 
 
 def test_macro_file(tmp_path):
-    macro, opn = tmp_path / "macro.inc", tmp_path / "open.inc"
-    nodeset.main(["nodeset.py", folders(tmp_path), str(macro), str(opn), "make nodeset"])
+    macro, opn, bridge = tmp_path / "macro.inc", tmp_path / "open.inc", tmp_path / "bridge.inc"
+    nodeset.main(["nodeset.py", folders(tmp_path), str(macro), str(opn), str(bridge), "make nodeset"])
     lines = macro.read_text()[macro.read_text().index("* tt"):].splitlines()
     # the macro's own nets, node K inside it among them, keep their parabola
     for node in ("xdut.gh", "xdut.xk"):
@@ -117,10 +120,31 @@ def test_macro_file(tmp_path):
     # named by their coordinates
     names = {l.split("(", 1)[1].split(")")[0] for l in lines if l.startswith(".nodeset")}
     inside = [f"xbias.n{k}" for k in range(60)] + ["xoc.gl", "xoc.xblo.db", "xhi.xota.pd", "xxs.pdn"]
-    expected = {"xdut.gh", "xdut.xk"} | {f"xdut.{n}" for n in inside}
+    expected = {"xdut.gh", "xdut.xk", "xdut.good"} | {f"xdut.{n}" for n in inside}
     expected |= {"xdut." + n.replace(".", "_") for n in inside}
     assert names == expected
     assert {n for n in names if any(l.startswith(f".nodeset v({n})={{") for l in lines)} == {"xdut.gh", "xdut.xk"}
+
+
+def test_bridge_file(tmp_path):
+    macro, opn, bridge = tmp_path / "macro.inc", tmp_path / "open.inc", tmp_path / "bridge.inc"
+    nodeset.main(["nodeset.py", folders(tmp_path), str(macro), str(opn), str(bridge), "make nodeset"])
+    text = bridge.read_text()
+    assert "nodeset_u={" not in text and text.count(".elseif") == 2
+    lines = text[text.index("* tt"):].splitlines()
+    # side A at the load, side B at its opposite: the same current leaves one side, enters the other
+    gh_a = [l for l in lines if l.startswith(".nodeset v(xbr.xa.gh)=")]
+    gh_b = [l for l in lines if l.startswith(".nodeset v(xbr.xb.gh)=")]
+    assert len(gh_a) == 1 and len(gh_b) == 1
+    assert value(gh_a[0].split("=", 1)[1], 1) == pytest.approx(2.6)
+    assert value(gh_b[0].split("=", 1)[1], 1) == pytest.approx(1.2)
+    assert value(gh_b[0].split("=", 1)[1], -1) == pytest.approx(2.6)
+    # the loop nets and good are the bridge's own, one a side
+    for net, number in (("oa", "0.9"), ("ob", "0.9"), ("gooda", "3.3"), ("goodb", "3.3")):
+        assert f".nodeset v(xbr.{net})={number}" in lines, net
+    assert [l for l in lines if l.startswith(".nodeset v(xbr.xkb)={")]
+    assert ".nodeset v(xbr.xb.xoc.xblo.db)=0.74" in lines
+    assert not [l for l in lines if l.startswith(".nodeset v(xdut.") or l.startswith(".nodeset v(oi)")]
 
 
 def test_macro_nets_from_the_netlist():
@@ -138,19 +162,19 @@ def test_node_missing_at_a_load_fails(tmp_path):
     runs = folders(tmp_path)
     (Path(runs) / "ss_skew_load_1.0" / "nodes.raw").write_text(short)
     with pytest.raises(SystemExit, match="missing at a load"):
-        nodeset.main(["nodeset.py", runs, "a", "b", "x"])
+        nodeset.main(["nodeset.py", runs, "a", "b", "c", "x"])
 
 
 def test_missing_load_or_corner_fails(tmp_path):
     with pytest.raises(SystemExit, match="ss_cold: loads"):
-        nodeset.main(["nodeset.py", folders(tmp_path, skip={("ss_cold", "1.0")}), "a", "b", "x"])
+        nodeset.main(["nodeset.py", folders(tmp_path, skip={("ss_cold", "1.0")}), "a", "b", "c", "x"])
 
 
 def test_unexpected_folder_fails(tmp_path):
     runs = folders(tmp_path)
     (Path(runs) / "tt_iout_ma_-40").mkdir()
     with pytest.raises(SystemExit, match="unexpected run folder"):
-        nodeset.main(["nodeset.py", runs, "a", "b", "x"])
+        nodeset.main(["nodeset.py", runs, "a", "b", "c", "x"])
 
 
 def test_full_precision_and_only_node_voltages():
@@ -185,4 +209,4 @@ def test_too_few_nodes_fail():
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(SystemExit, match="nodeset:"):
-        nodeset.main(["nodeset.py", str(tmp_path / "none"), "a", "b", "x"])
+        nodeset.main(["nodeset.py", str(tmp_path / "none"), "a", "b", "c", "x"])

@@ -7,8 +7,8 @@ Every leaf cell of pommel-drive is transistors and the kit's passives, with no i
     as a subcircuit parameter held at its default and at every instance's value; sg13_lv devices
     stand only in lvlshift, on vddl, with no terminal on vbuf or on a node that an hv device drives
     from vbuf.
-The top (pommel.spice, with the register's hook-up reg_cosim.spice) holds only X instances, kit wire
-loads and the register's XSPICE lines.
+The tops (pommel.spice and the bridge's pommel_bridge.spice, with the register's hook-up
+reg_cosim.spice) hold only X instances, kit wire loads and the register's XSPICE lines.
 
 Usage: python3 tools/netlist_rules.py FILE...   (prints one line a fault; exit 1 on any fault)
 """
@@ -20,7 +20,7 @@ from pathlib import Path
 KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh",
                "cap_cmim", "isolbox"}
 TOP_WIRES = {"rparasitic", "cparasitic"}
-TOP_FILES = {"pommel", "reg_cosim"}
+TOP_FILES = {"pommel", "pommel_bridge", "reg_cosim"}
 MIN_L = {"sg13_hv_nmos": 0.45e-6, "sg13_hv_pmos": 0.40e-6}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
 

@@ -29,7 +29,7 @@ Vitst  itest 0 0.9
 *---- driver and coil ----------------------------------------------------------
 Vin    sin   0 dc {vdd/2} sin({vdd/2} 0.4724 100k)     ; 40 mA times the coil's 11.81 Ohm at 100 kHz
 Rin    sin   inp 1k
-Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xk xk 0 0 pommel_open
+Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xk xk 0 0 good pommel_open
 Lcoil  out   coil 10u
 Rcoil  coil  vmid 10
 

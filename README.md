@@ -14,6 +14,13 @@ whose tail bounds its authority at node K to +-2.2 uA. Under a symmetric excitat
 returns to Ix, so no half cycle winds the loop up before the next crossing. The average is
 precharged to Ix until the supplies are good and held through hiz.
 
+Two drivers also work as an H-bridge (`pommel_bridge`, spice/pommel_bridge.spice), each a
+follower of its own input with the coil floating between their outputs. The bridge doubles the
+voltage across the coil, so a coil of twice the turns (20 Ohm + 20 uH) takes +-40 mA, and it
+cancels the even harmonics as far as its sides match. One register serves both sides, and one hold
+(hiz, or either side's supply-good low) holds both, so that a side that is down is never driven
+through the coil by the other (datasheet, section 8).
+
 ## 1. Block diagram
 
 ```
@@ -138,7 +145,8 @@ and the macro's pins are in the datasheet, section 7):
 | `make regflow` | the register through the stock OpenROAD flow to a routed block, timed at the slow and fast corners with a 5% derate (`tools/regflow.py`, run folder `build/regflow`) |
 | `make sweep` | the corner crossings (`signoff/sweep/crossings.toml`), recorded in `doc/sweep.md`; outside CI |
 | `make spread` | the open-loop quiescent spread and each block's share (`tools/spread.py`), in `doc/spread.md`; outside CI |
-| `make thd` | the model bench at the typical corner, then the model's THD against amplitude and frequency and its spectrum to the 40th harmonic (`model/record.py`), in `doc/thd.md` and `doc/thd.png`; outside CI |
+| `make thd` | the model bench at the five corners and the bridge's beven bench at tt, then the model's THD against amplitude for the single driver and the bridge, with the transistors' points at 3 mA (`model/record.py`), in `doc/thd.md` and `doc/thd.png`; outside CI |
+| `make bridge` | the bridge's drive bench at tt and `doc/bridge.png` from it (`tools/plot_bridge.py`); outside CI |
 | `make record` | 5 ms of drive, node K's injection at every crossing (`tools/record.py`), in `doc/record.md`; outside CI |
 | `make nodeset` | the driver's node voltages at -40, 0 and +40 mA at tt, ss_cold, ss_skew and ff_cold (bench `nodes`), written as the benches' starting guesses, a set for each supply pair (`tools/nodeset.py`); outside CI, rerun after a circuit or layout change |
 
@@ -166,17 +174,21 @@ and the macro's pins are in the datasheet, section 7):
   `pommel.spice`: `pommel_macro`, the drawn macro's connectivity (the blocks with their loops
   joined inside, one net a pin), `pommel`, the macro with the register, and `pommel_open`, the
   benches' wrapper with three loops brought out, the straps and the route loads; and the
-  register's hook-up `reg_cosim.spice`.
+  register's hook-up `reg_cosim.spice`. The bridge's top `pommel_bridge.spice` holds
+  `pommel_bridge_open`, two `pommel_open` sides with side A's inverting input brought out, and
+  `pommel_bridge`, the bridge with the register; `bridge_hold.spice` is its hold gate.
 - `layout/`: one klayout.db script a block (`out_core.py`, `core_amp.py`, `buf_hi.py`,
   `xsense.py`, `bias.py`, `lvlshift.py`) with the kit's PCells, `pommel_open.py`, which places the
   blocks and draws the routes between them by hand-placed coordinates, and `draw.py`, the drawing
   primitives they share.
 - `rtl/pommel_reg.sv`: the register (8-clock frames, applied on csn rising; reset to normal), and
   `rtl/pommel_reg.sdc`, its timing at a 10 MHz sclk.
-- `benches/`: plain ngspice decks, one a bench; `supplies.inc` is the common set-up. The register's
+- `benches/`: plain ngspice decks, one a bench; `supplies.inc` is the common set-up, and
+  `bridge_supplies.inc` the bridge's (benches `bdrive`, `beven`, `bstab`, `brest`, `bshoot`,
+  `bhiz`, `bsupply`). The register's
   Icarus benches are `reg_tb.sv` (with its reference model `reg_model.sv`) and `reg_reset_tb.sv`.
 - `signoff/`: `pommel.limits.toml` (the locked limits, copied unchanged), `pommel.toml`, one
-  configuration a drawn block, `pommel_open.toml` for the macro, `pending`; `sweep/` holds the configurations that run outside CI
+  configuration a drawn block, `pommel_open.toml` for the macro, `pommel_bridge.toml` for the bridge, `pending`; `sweep/` holds the configurations that run outside CI
   (the crossings, and the long records: record, nodes, iq_open, dcload, hizlong).
 - `model/`: the Python model (`pommel_model.py`), its THD measurement (`spectrum.py`), the command
   bench `model` (`bench.py`) with its block decks in `model/decks/`, and `record.py` for `make thd`.
@@ -185,14 +197,17 @@ and the macro's pins are in the datasheet, section 7):
   `stress.py` (the largest |Vgs|, |Vgd| and |Vds| of every hv device, after headroom, start,
   absent and hiz), `overshoot.py` (the buffer loops' small-step overshoot, after stab_local),
   `merge_fingers.py` (the extracted core's parallel fingers as one device each), `nodeset.py`,
-  `spread.py`, `record.py`, `sweep_record.py`, `plot_drive.py`, `plot_loop.py`, `plot_iq.py`, `plot_layout.py`, and
+  `spread.py`, `record.py`, `sweep_record.py`, `harmonics.py` (THD and the even and odd harmonics
+  of a run's waveforms, after bdrive and beven), `plot_drive.py`, `plot_loop.py`, `plot_iq.py`,
+  `plot_bridge.py`, `plot_layout.py`, and
   `datasheet_table.py` (the results tables of the README and the datasheet from a sign-off run).
 - `doc/`: `datasheet.md`, `design_review.rst` (the review's findings and what covers them), `failures.md`, and the
   generated records and plots.
 
 Every deck starts the operating point from the driver's own node voltages at rest and at 40 mA
-of either sign, a set for each supply pair (`benches/nodeset_open.inc`, and
-`benches/nodeset_macro.inc` for the macro's flat extraction, generated by `make nodeset` with
+of either sign, a set for each supply pair (`benches/nodeset_open.inc`,
+`benches/nodeset_macro.inc` for the macro's flat extraction and `benches/nodeset_bridge.inc` for
+the bridge's two sides, generated by `make nodeset` with
 `tools/nodeset.py`; ss_hot shares
 ss_cold's set, since a deck cannot see its temperature). Where Newton still fails from there, the
 point comes from ngspice's transient fallback, run for 60 us (`optran`), because Newton's

@@ -195,9 +195,7 @@ follower at rest, because ngspice's devices make no noise in a transient.
 The model's fit to the extracted blocks (the same run) differs from the transistors' THD by 3.4 to
 8.5 %, within the 30 % of row model_agreement.
 
-The model's THD against amplitude and frequency (`make thd`, doc/thd.md):
-
-![THD against amplitude, model](thd.png)
+The model's THD against amplitude for the single driver and the bridge is plotted in section 8.3.
 
 ### 4.4 Curves
 
@@ -350,7 +348,7 @@ between it and xsense, and core_amp and bias sit above buf_lo. Every port of a b
 its own Metal2 track into a channel; signals run on Metal5 in the channels and on Metal4 across
 core_amp, and the supplies on Metal3 in the wide channel. The macro is LVS-clean against
 `pommel_macro` in spice/pommel.spice, the six blocks with the loops joined inside and one net a
-pin, and the drive bench meets its row on the macro's flat extraction (section 8).
+pin, and the drive bench meets its row on the macro's flat extraction (section 9).
 
 The macro measures 499.9 x 198.8 um, 0.0994 mm2 against the budget of 0.10 mm2, with an aspect
 ratio of 2.5. The blocks take 0.0806 mm2 of it.
@@ -421,12 +419,98 @@ capacitance to ground as layout/pommel_open.py prints it from the kit's area and
 | holdg | 254.8 | 23.7 | test_h | 53.9 | 5.0 |
 | inp | 89.3 | 8.2 | inn | 82.8 | 7.5 |
 
-## 8. Verification
+## 8. Bridge mode
+
+Two drivers can drive one coil as an H-bridge, the twin mode of the IP (`pommel_bridge` in
+spice/pommel_bridge.spice). Sides A and B are whole drivers, each a unity-gain follower of its own
+input, and the coil floats between outa and outb. The user drives inpa = vcm + v/2 and
+inpb = vcm - v/2, so no mid-rail is needed at the coil. The voltage across the coil doubles: at
+vdd = 1.62 V each side swings 0.61 V about 0.81 V with 200 mV of headroom, 1.22 V across the coil,
+and a coil of twice the turns (20 Ohm + 20 uH, 23.6 Ohm at 100 kHz) takes +-40 mA with 23 % to
+spare. The even harmonics of the two sides cancel as far as the sides match; the odd ones add,
+since both sides carry the same current. The costs are twice the supply current and a DC coil
+current from the two sides' offsets, which nothing ties to a mid-rail.
+
+```
+            vbuf, vddl, vss, iref (20 uA) shared
+ inpa ─► side A (pommel_open) ─► outa ─┐
+                                       coil 20 Ohm + 20 uH
+ inpb ─► side B (pommel_open) ─► outb ─┘
+ pvdd_a/pvss_a feed side A (its vdd too), pvdd_b/pvss_b side B
+ csn sclk sdi rst_n ─► one pommel_reg ─► hiz_l ─► bridge_hold ─► both sides' hiz
+                                          good_a, good_b ─┘
+```
+
+### 8.1 Pins and wiring
+
+The bridge shares vbuf, vddl, vss, iref and the register; the output rails are a pair a side.
+
+| Pin | Type | Direction | Range | Function |
+|---|---|---|---|---|
+| inpa, inpb | signal | in | 0.3 V to vdd - 0.3 V | each side's input, vcm +- v/2 |
+| outa, outb | signal | out | 0 to vdd | the coil's two ends, +-40 mA |
+| itest_a, itest_b | signal | out | 0.5 to 1.5 V | each side's Iq/100 when test = 1 |
+| iref | bias | in | 20 uA | reference current for both sides' bias, 10 uA each |
+| csn, sclk, sdi, rst_n | digital | in | 0 to vddl | the register, as section 5; hiz and test act on both sides |
+| pvdd_a, pvdd_b | power | in | 1.62 to 1.98 V | each side's output rail, and its supply-good sense |
+| pvss_a, pvss_b | ground | | 0 | each side's mlo sources |
+| vbuf, vddl, vss | power | | as section 2 | shared |
+
+Each side's vdd is its own pvdd. A side whose output rail is late or cut must hold, and its
+supply-good can see that only on that rail; a single vdd for both sides would leave a cut pvdd
+unseen. The macro's vdd and pvdd pins of a side are therefore wired together.
+
+### 8.2 One hold for both sides
+
+A side that is down or still held must not be driven by the other through the coil: its out
+would sit about 0.6 V above its pvdd on mhi's body-drain and isolated-well junctions and take
+(V(out) - 0.6 V)/20 Ohm, 10 mA at rest and 35 mA at a peak. bridge_hold (spice/bridge_hold.spice,
+eight hv devices on vddl) therefore sets both sides' hiz input to hiz or not good_a or not good_b,
+where good_a and good_b are the two bias blocks' supply-good. Each side then holds as section 6
+describes, and both leave hold together once both are good. The gate runs from vddl, so with vddl
+absent (the register unpowered) each side holds only on its own supply-good.
+
+### 8.3 Results
+
+The bridge's rows are judged by `signoff run signoff/pommel_bridge.toml` on the six drawn blocks'
+extractions, with bridge_hold from its schematic (it is not drawn). Phase margin is run on side A,
+which is the same circuit as side B. The modes (hiz at the coil's +-40 mA peaks, side B's pvdd
+rising only from 5 us to 15 us after the run starts, and side B's pvdd cut at either peak) run at tt and ff_cold, where junction
+drops and the hv logic's edges are worst; at ss_hot the supply cases were the mildest of the
+three corners.
+
+<!-- TABLE bridge: generated by tools/datasheet_table.py, do not edit -->
+<!-- TABLE bridge END -->
+
+The coil current is under 1 mA within 5 us of hold in every mode. When side B's pvdd is cut while
+it sinks the +40 mA peak, outb rises 0.52 V (tt) and 0.68 V (ff_cold) above the dead pvdd_b for
+about 1 us, because buf_lo lets go of mlo's gate before the coil's current has gone
+(doc/failures.md; the row stands in signoff/pending). The stress rows read the single driver's
+own figures at the hold edges (section 4.2). The model's bridge rows are in section 4.2: its THD
+at the five corners (sides alike) and its agreement with the transistors at tt. With the 16
+mismatch samples drawn in pairs, the model's worst pair at tt reads 0.11 % (`make thd`).
+
+Leaving hiz, both outs have floated together, tied through the coil, and each core has saturated.
+When the gates are released both outs rise to pvdd, and the side whose target is low pulls its out
+down while its mhi is still on: the smaller device peaks at 4.1 mA (tt) and 8.8 mA (ff_cold) for
+under 1 us, against 0.87-0.97 mA for a single driver. No coil current flows. There is no row on it
+(signoff/pending lists the finding).
+
+The bridge's drive bench at tt (`make bridge`, every block extracted):
+
+![bridge at 100 kHz](bridge.png)
+
+THD against coil-current amplitude for both modes at the five corners, from the model, with the
+transistors' points at 3 mA at tt (`make thd`, doc/thd.md):
+
+![THD against amplitude, both modes](thd.png)
+
+## 9. Verification
 
 CI builds the register image and every drawn block from source, runs the unit tests of the
-project's own measurement scripts, runs `signoff run` on `signoff/pommel.toml` and on each block's
-configuration, and then `make sim`. The runs that are too long for CI are make targets whose
-results are recorded in doc/, failures included.
+project's own measurement scripts, runs `signoff run` on `signoff/pommel.toml`, on each block's
+configuration, on the macro's and on the bridge's, and then `make sim`. The runs that are too
+long for CI are make targets whose results are recorded in doc/, failures included.
 
 | Run | What it covers | Record |
 |---|---|---|
@@ -436,7 +520,9 @@ results are recorded in doc/, failures included.
 | `make sweep` | each block's shortest bench at six corner crossings and a supply cut at a 40 mA peak | doc/sweep.md |
 | `make spread` | the open-loop Iq spread with node K held, and each block's share | doc/spread.md |
 | `make record` | node K's injection at every crossing over 5 ms of drive | doc/record.md |
-| `make thd` | the model's THD against amplitude and frequency, and its spectrum | doc/thd.md |
+| `signoff run signoff/pommel_bridge.toml` | the bridge's rows of section 8.3 at their corners | README, section 2 |
+| `make thd` | the model's THD against amplitude for both modes at the five corners, with the transistors at 3 mA | doc/thd.md |
+| `make bridge` | the bridge's drive bench at tt | doc/bridge.png |
 
 Six faults are planted as patches to a copy of the design, and the sign-off run must see each
 one fail. A circuit fault patches the device in the schematic and in its block's layout script,

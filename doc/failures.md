@@ -587,3 +587,43 @@ from the schematic (transistor-level netlists of spice/, the kit's models), in t
   macro each `make layout` starts one KLayout run more, so two runs met on the same file.
 - Fix: the Makefile gives each KLayout run a temporary folder of its own (TMPDIR from mktemp -d,
   removed after the run).
+
+## Bridge: a side's pvdd cut while it sinks (three tries)
+- What: bsupply case 2 cuts side B's pvdd to 0 V in 1 us at the coil's +40 mA peak, while side B
+  sinks that current. Hold comes 0.4 us into the cut and the coil current is under 1 mA within
+  5 us of it, but outb rises 0.525 V (tt) and 0.684 V (ff_cold) above the dead pvdd_b for about
+  1 us, against the plan's 0.5 V (at 13.4 us and 23.4 us alike; 0.359 V at ss_hot).
+- Cause: in hold, buf_lo ramps mlo's gate down through 1.4 MOhm (tau about 1 us, design review
+  R3), so side B's mlo lets go of the coil's decaying current before it has gone, and the rest
+  flows from outb through mhi's body diode into pvdd_b, which is already near 0 V. The coil's
+  16 nJ needs about 0.8 us to leave at the 1 V that the rails allow across it.
+- Try 1: the ramp resistor at 4.2 MOhm (tau about 3 us), drawn in out_core and extracted (LVS
+  matched): 0.303 V at tt and 0.422 V at ff_cold, met. But the single driver's hiz leakage, read
+  1-3 us after the bench steps out from 0 V to vdd, rose to 2.57 uA at ss_hot and 18.7 uA at
+  ss_skew against its 1 uA row: out's step kicks gl up through the Miller capacitor and the slow
+  ramp holds mlo on while it decays. Undone.
+- Try 2: 2.8 MOhm (tau about 2 us; a scratch copy, the extracted resistor doubled by hand):
+  0.334 V at tt and 0.474 V at ff_cold, met, and the hiz leakage 1.16 uA at ss_hot and 4.84 uA
+  at ss_skew, missed. Not taken.
+- Try 3: hold at the very start of the cut (a scratch copy of the bench writing hiz at 13.4 us,
+  as pvdd_b starts to fall), to bound what a faster cut detector could give: 0.388 V at tt, but
+  0.517 V at ff_cold, still missed.
+- Fix: not found in this revision. A single resistor ramp can't both hold mlo on for the coil's
+  microsecond and clamp gl within a microsecond of a step on out; the way on is a discharge with
+  two slopes (the soft ramp, then a firm pull-down once mlo is off, which needs a hold delayed by
+  about 2 us in bias and a second switch in buf_lo). The row bridge_supply_over stays in
+  signoff/pending with the landed figures.
+
+## Bridge: leaving hiz, both outs jump to pvdd
+- What: in bhiz, leaving hiz gives a smaller-device peak of 4.1 mA at tt and 8.8 mA at ff_cold,
+  against 0.87-0.97 mA for a single driver (its row hiz_exit_shoot_through, 4 mA). No coil current
+  flows.
+- Cause: in hiz both outs float together, tied through the coil, and leak down to about 0.18 V.
+  Each core then sees its out far below its input and saturates; when the gates are released
+  2.4 us later both mhi turn on hard and both outs reach pvdd together, and side B, whose target
+  is low, pulls its out down with mlo while its mhi is still on. A single driver's out is held near
+  its target by the coil's far end, so it starts its release close to it.
+- Fix: none in this revision; the plan sets no row on it, the datasheet gives the figure and
+  signoff/pending lists the finding. A
+  common-mode hold in hiz would draw current from the outs, which the hiz leakage forbids; a core
+  that follows its input while the gates are held would remove the saturation.
