@@ -10,7 +10,6 @@
 .include ../spice/pommel.spice
 .include ../spice/pommel_bridge.spice
 .include bridge_supplies.inc
-.include regidle.inc
 .param nodeset_u=0
 .include nodeset_bridge.inc
 Vina   sina  0 dc {vdd/2} sin({vdd/2} {vpk} 100k)
@@ -18,8 +17,9 @@ Rina   sina  inpa 1k
 Vinb   sinb  0 dc {vdd/2} sin({vdd/2} {-vpk} 100k)
 Rinb   sinb  inpb 1k
 Xbr    inpa outa outa inpb outb itest_a itest_b iref vbuf vddl 0 pvdd_a pvss_a pvdd_b pvss_b
-+      hiz_l test_l pommel_bridge_open
-.include ../spice/reg_cosim.spice
++      0 0 pommel_bridge_open
+* the register idles here, so its outputs hiz_l and test_l are tied low: its event-driven
+* co-simulation doubles every operating point
 Vitsa  itest_a 0 0.9
 Vitsb  itest_b 0 0.9
 Lcoil  outa  coil 20u

@@ -9,7 +9,6 @@
 .include ../spice/pommel.spice
 .include ../spice/pommel_bridge.spice
 .include bridge_supplies.inc
-.include regidle.inc
 .param nodeset_u=0
 .include nodeset_bridge.inc
 .param hi={vdd/2+0.4} lo={vdd/2-0.4} v0={vdd/2}
@@ -20,8 +19,9 @@ Vinb   sinb  0 pwl(0 {v0} 0.5u {v0} 0.55u {lo} 13u {lo} 13.05u {hi} 38u {hi} 38.
 +                  63u {lo} 63.05u {hi} 76u {hi})
 Rinb   sinb  inpb 1k
 Xbr    inpa outa outa inpb outb itest_a itest_b iref vbuf vddl 0 pvdd_a pvss_a pvdd_b pvss_b
-+      hiz_l test_l pommel_bridge_open
-.include ../spice/reg_cosim.spice
++      0 0 pommel_bridge_open
+* the register idles here, so its outputs hiz_l and test_l are tied low: its event-driven
+* co-simulation doubles every operating point
 Vitsa  itest_a 0 0.9
 Vitsb  itest_b 0 0.9
 Lcoil  outa  coil 20u

@@ -6,14 +6,14 @@
 * measured.
 .include ../spice/pommel.spice
 .include supplies.inc
-.include regidle.inc
 * starting guesses: the driver's nodes at tt (generated, `make nodeset`)
 .include nodeset_open.inc
 .param vout0={vdd/2}
 Vin    sin   0 dc {vdd/2} sin({vdd/2} 0.5 100k)
 Rin    sin   inp 1k
-Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xks xkb hiz_l test_l good pommel_open
-.include ../spice/reg_cosim.spice
+Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xks xkb 0 0 good pommel_open
+* the register idles here, so its outputs hiz_l and test_l are tied low: its event-driven
+* co-simulation doubles every operating point
 * node K's injection, xsense's output into buf_hi's node K
 Vk     xks   xkb 0
 Vitst  itest 0 0.9

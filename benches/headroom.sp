@@ -6,13 +6,13 @@
 * the gate voltage reached (design review R13) and the largest |Vgs| of the power devices (R4).
 .include ../spice/pommel.spice
 .include supplies.inc
-.include regidle.inc
 .include nodeset_open.inc
 .param vout0={vdd-0.1}
 Vin    sin   0 pwl(0 {vdd-0.1} 19.95u {vdd-0.1} 20u 0.1)
 Rin    sin   inp 1k
-Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xk xk hiz_l test_l good pommel_open
-.include ../spice/reg_cosim.spice
+Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xk xk 0 0 good pommel_open
+* the register idles here, so its outputs hiz_l and test_l are tied low: its event-driven
+* co-simulation doubles every operating point
 Vitst  itest 0 0.9
 Vaload out   ld 0
 Iload  ld    0 pwl(0 0 2u 40m 19.95u 40m 20u -40m)

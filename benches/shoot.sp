@@ -10,7 +10,6 @@
 .param load={pre}
 .include ../spice/pommel.spice
 .include supplies.inc
-.include regidle.inc
 * starting guesses: the driver's nodes at tt (generated, `make nodeset`)
 .include nodeset_open.inc
 .param vout0={vdd/2 + 0.4*load}
@@ -18,8 +17,9 @@
 Vin    sin   0 pwl(0 {v0} 0.5u {v0} 0.55u {hi} 13u {hi} 13.05u {lo} 38u {lo} 38.05u {hi}
 +                  63u {hi} 63.05u {lo} 88u {lo} 88.05u {hi} 113u {hi})
 Rin    sin   inp 1k
-Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xks xkb hiz_l test_l good pommel_open
-.include ../spice/reg_cosim.spice
+Xdut   inp out out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xks xkb 0 0 good pommel_open
+* the register idles here, so its outputs hiz_l and test_l are tied low: its event-driven
+* co-simulation doubles every operating point
 * node K's injection, xsense's output into buf_hi's node K
 Vk     xks   xkb 0
 Vitst  itest 0 0.9

@@ -5,13 +5,13 @@
 .param iout_ma=0
 .include ../spice/pommel.spice
 .include supplies.inc
-.include regidle.inc
 .include nodeset_open.inc
 .param vout0={vdd/2 + iout_ma*0.01}
 Vin    sin   0 {vdd/2 + iout_ma*0.01}
 Rin    sin   inp 1k
-Xdut   inp inn out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xk xk hiz_l test_l good pommel_open
-.include ../spice/reg_cosim.spice
+Xdut   inp inn out itest iref vdd vbuf vddl 0 pvdd pvss oi oi oi xk xk 0 0 good pommel_open
+* the register idles here, so its outputs hiz_l and test_l are tied low: its event-driven
+* co-simulation doubles every operating point
 Vitst  itest 0 0.9
 Lcoil  out   coil 10u
 Rcoil  coil  vmid 10

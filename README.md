@@ -154,7 +154,8 @@ and the macro's pins are in the datasheet, section 7):
 
 - `signoff`, the machine's sign-off command: `signoff run signoff/pommel.toml` judges every row of
   the specification and the project's rows, `signoff run signoff/BLOCK.toml` each drawn block's
-  DRC, LVS and its own row. The last line is the verdict, and only SIGNOFF PASS is signed off.
+  DRC, LVS and its own row, `signoff run signoff/pommel_open.toml` the macro's, and
+  `signoff run signoff/pommel_bridge.toml` the bridge's rows. The last line is the verdict, and only SIGNOFF PASS is signed off.
   SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, as it does here.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (its OSDI models), Icarus Verilog 13 with
   ngspice's d_cosim (`ivlng`) for the register, and KLayout with the kit's PCells for the layout.

@@ -627,3 +627,27 @@ from the schematic (transistor-level netlists of spice/, the kit's models), in t
   signoff/pending lists the finding. A
   common-mode hold in hiz would draw current from the outs, which the hiz leakage forbids; a core
   that follows its input while the gates are held would remove the saturation.
+
+## CI past two CPU-hours with the bridge
+- What: the first clean-clone CI with the bridge took 134 CPU-minutes (27 minutes on 8 cores):
+  pommel.toml 5494 s, the bridge 2073 s, against the two hours that a two-core machine allows.
+- Cause: most benches hook the register up through d_cosim only to hold it idle, and with an
+  event-driven element in the circuit ngspice solves each operating point twice; where Newton
+  fails, each of the two takes the 60 us transient fallback. The bridge's phase margin at +-40 mA
+  (ten runs) and a late power-up that began from an operating point with one rail down spent
+  most of the bridge's time there. The model bench's bridge run at tt also runs twice, once for
+  its row and once for the buf_hi_replica_wide fault.
+- Fix: the benches whose register stays idle (drive, headroom, iq, offset, stab, shoot, iqburst
+  and the bridge's but bhiz) tie hiz_l and test_l low instead. A signoff sim of stab at +40 mA
+  at tt took 27 s of wall time against 82 s, with the same phase margin to 4 digits, and one of
+  drive 29 s against 34 s (42.24996 mA against 42.25001). The late power-up starts from 0 V on
+  every rail, which also mended a stop of its fallback at sf.
+
+## Crossings: buf_hi's local loop at ss_cold_skew
+- What: `make sweep` on this revision reads 44.2 deg for buf_hi's local loop at ss_cold_skew
+  (ss, 1.98 V, -40 C), +40 mA, against the row's 45 deg; the last crossings run read 45.2 deg.
+- Cause: not traced. Between the two runs the macro was drawn, and gh's route load fell from an
+  estimated 50-100 fF to the drawn 3.9 fF; buf_hi's XCgh (0.5 pF on gh) is there for this very
+  loop, so less capacitance on gh is the likely cause.
+- Fix: none yet; the crossing is listed in signoff/pending. The five sign-off corners keep 48.98
+  deg at least (row local_pm_hi).
