@@ -16,6 +16,17 @@ XA     inpa inna outa itest_a iref pvdd_a vbuf vddl vss pvdd_a pvss_a oa oa oa x
 XB     inpb outb outb itest_b iref pvdd_b vbuf vddl vss pvdd_b pvss_b ob ob ob xkb xkb hz_l test_l
 +      goodb pommel_open
 Xhold  hiz_l gooda goodb hz_l vddl vss bridge_hold
+
+*---- route loads between the sides (estimates) --------------------------------
+* The bridge is not drawn. The estimate places the two macros mirrored, their
+* right edges (iref, hiz_l and test_l pins) 40 um apart with bridge_hold between,
+* and each side's good brought out from its bias block: about 200 um a net at
+* the 0.09 fF/um that layout/pommel_open.py prints for the macro's own routes.
+XCwga  gooda   vss cparasitic c=20f
+XCwgb  goodb   vss cparasitic c=20f
+XCwhz  hz_l    vss cparasitic c=20f
+XCwts  test_l  vss cparasitic c=20f
+XCwir  iref    vss cparasitic c=20f
 .ends pommel_bridge_open
 
 *---- the bridge as a user instantiates it -------------------------------------

@@ -465,6 +465,11 @@ Each side's vdd is its own pvdd. A side whose output rail is late or cut must ho
 supply-good can see that only on that rail; a single vdd for both sides would leave a cut pvdd
 unseen. The macro's vdd and pvdd pins of a side are therefore wired together.
 
+The bridge is a schematic of two sides: bridge_hold is not drawn, the routes between the sides
+are estimates (20 fF on each of good_a, good_b, the hold request, test_l and iref, for two macros
+mirrored 40 um apart), and the drawn macro does not yet bring its supply-good out as a pin, which
+bridge_hold needs (signoff/pending).
+
 ### 8.2 One hold for both sides
 
 A side that is down or still held must not be driven by the other through the coil: its out
