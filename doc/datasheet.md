@@ -100,7 +100,7 @@ typical at tt and worst over the five corners.
 | Slew of the core output r | input step | 1.86 | 1.48 (ss_hot) | V/us | extracted layout |
 | Input offset | mean +- 3 sigma, 30 seeds at tt | -1.84 to 1.89 | | mV | extracted layout |
 | THD of the coil current | 100 kHz, 40 mA peak | 0.099 | 0.210 (ss_skew) | % | transistors (model 0.109 and 0.228) |
-| Shoot-through, smaller device peak | +-40 mA square wave, 20 kHz | 0.53 | 0.94 (ss_cold) | mA | extracted layout |
+| Shoot-through, smaller device peak | +-40 mA square wave, 20 kHz, continuous excitation (the first edges after a start from rest read higher) | 0.53 | 0.94 (ss_cold) | mA | extracted layout |
 | Output noise, 1 kHz to 1 MHz | at rest | 35.8 | 50.5 (ss_skew) | uV rms | model, estimate from .noise |
 | Bridge mode: coil current | 20 Ohm + 20 uH, 100 kHz, +-42.3 mA asked, smaller peak | 42.27 | 42.19 | mA | extracted layout, bridge_hold's schematic |
 | Bridge mode: THD of the coil current | 100 kHz, 40 mA peak | 0.090 | 0.184 (ss_hot; transistors at tt and ss_hot only) | % | the same (model 0.093, worst 0.190 at ss_skew) |
@@ -222,6 +222,7 @@ mismatch samples, also from `make sim` at tt:
 The register takes frames of exactly 8 clocks. While csn is low, sdi is sampled on each rising
 sclk edge, MSB first. The frame is applied on the rising edge of csn only if exactly 8 clocks came;
 a frame of any other length is dropped and the control word is kept. rst_n clears the word to 0.
+The register has no power-on reset, so rst_n must be held low until vddl is good.
 
 | Bit | Name | Reset | Function |
 |---|---|---|---|
